@@ -1,0 +1,107 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the
+specification and the kit's model cards. Each finding below is a case that the
+plan, as first written, would have failed. The fixes are folded into the
+circuits listed in the README. A second reading of the plan added S1 and S2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold (1.62 V, -40 C) an equal-density clamp puts va near 1 V,
+       above the range of a PMOS-input comparator, so the va crossing is
+       decided 10 to 30% of a half period late. At ff_hot vb falls to about
+       0.25 V, the floor of PMOS stages with NMOS mirror loads.
+     - blocks the design
+     - Ratioed clamp pair (R2) to lower va. Comparator with an nfet_01v8_lvt
+       pair beside the pfet_01v8_lvt pair. ota_buffer_n with pfet_01v8_lvt
+       loads, ota_buffer_p with an uncascoded tail and low-threshold loads,
+       uncascoded long-L sink in the integrator, each clamp n-well on its own
+       source.
+     - conversion bench prints va, vb and the stage margins at every corner;
+       comparator_delay row. The crossing runs are pending.
+   * - R2
+     - With an equal-density pair V_A - V_B rises 0.3 to 0.4 mV/K and moves
+       0.07 to 0.09 V between process corners, so resolution at ss misses
+       0.25 C per LSB when the window is set at typical.
+     - misses resolution
+     - pfet_01v8 clamp device 10 to 20 times the lvt's W/L. Window written from
+       c0 and c1 fitted at every corner, and C_OSC set in whole units to its
+       middle.
+     - bias bench swept over temperature at tt, ss and ff
+       (doc/notes/code-window.md). resolution and count_cold rows are pending
+       with the model.
+   * - R3
+     - A weak-inversion first stage saturates between crossings and restarts
+       on the 0.08 mV/ns ramp about 140 ns late, 3.8% of a half period, and its
+       supply dependence alone uses the whole supply budget.
+     - misses comparator_delay
+     - Low-gain preamplifier with diode loads ahead of the gain stage, 3 to 4 uA
+       for the comparator, sized on a ramp bench at both crossings.
+     - comparator_ramp bench; comparator_delay and supply_sensitivity rows.
+   * - R4
+     - A code register of standard-cell flops alone leaks about 57 nA at
+       ff_hot, and the whole logic several hundred nA, while the planned
+       power-down bench held only the analog.
+     - blocks the design
+     - Logic on vdd_sw behind a pfet_01v8_hvt header. Only the wake latch and
+       the 13 code bits stay on VDD, as low-leakage transistor latches, with
+       isolation gates on VDD. The power-down bench holds every transistor
+       block after a conversion.
+     - power_down_current row.
+   * - R5
+     - With C_F = 2 C_REF the node X steps by a third at each phi1 and single
+       periods scatter by 0.3 to 0.4%, so the 0.1% settling criterion is met
+       only by chance.
+     - misses wake_up
+     - C_F = 4 C_REF, about 1.2 pF on vbp and vbn, settling judged on single
+       periods against the mean of the NP counted periods.
+     - wake_up row (settle_us of the conversion bench).
+   * - R6
+     - The beta-multiplier pair's offset adds a temperature-independent part
+       to the current that two-point trim cannot remove, about 0.26 C per mV
+       at -40 C.
+     - degrades margin
+     - N0 of 50 um2, N1 as eight such units, N1 cascoded to match N0's V_DS.
+       The model must carry the offset term.
+     - inaccuracy_two_point row with mismatch samples, pending with the model.
+   * - R7
+     - A code register that loads only at the end of a conversion is unknown
+       after reset; a held sample level wakes the sensor again; a dead
+       oscillator stores code 0, a plausible temperature.
+     - misses logic_reset and logic_bench
+     - Reset sets the register to 4095 with overflow. The wake latch takes the
+       rising edge of sample. The watchdog stores 4095 with overflow.
+     - tests/rtl testbench in make test (reset values, dead oscillator); the
+       conversion bench holds sample high past idle. logic_reset and
+       logic_bench rows are pending.
+   * - R8
+     - A planted fault aimed at the sampled inaccuracy row would add about 60
+       CPU minutes to CI.
+     - minor
+     - The model fault aims at count_cold, the others at short benches.
+     - CI wall time printed by .ci/run.
+   * - S1
+     - The counter saturates at 4095, so a count_cold figure taken from the
+       stored code can never exceed the row's limit, and a watchdog timeout
+       also reads 4095.
+     - row cannot fail
+     - The model bench must print NP x period x 32 MHz before saturation and
+       fail whenever the logic reports overflow at -40 C.
+     - pending with the model (count_cold row).
+   * - S2
+     - The watchdog ran 4096 cycles from MEASURE entry, but counting starts at
+       the first ctrl falling edge, up to a period later, so valid counts above
+       about 3640 could be cut off and stored as 4095 with overflow.
+     - corrupts valid codes
+     - Watchdog of 5120 cycles, 4095 counts plus one full period.
+     - tests/rtl testbench case with a count near 4095 and the latest first
+       edge.
