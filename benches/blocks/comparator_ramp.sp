@@ -29,9 +29,11 @@ Cbias_n vbn 0 1.2p
 * inn starts 0.3 V on the far side of the reference, passes it 0.2 V, and returns, at I_PTAT / 800 fF
 Bramp_a ramp_a 0 V={va_level - 0.3 + (64n*(temper+273.15)/300/800f)*(time<tstart ? 0 : (time-tstart)) - 2*max(0,(64n*(temper+273.15)/300/800f)*(time-tstart) - 0.5)}
 Bramp_b ramp_b 0 V={vb_level + 0.3 - (64n*(temper+273.15)/300/800f)*(time<tstart ? 0 : (time-tstart)) + 2*max(0,(64n*(temper+273.15)/300/800f)*(time-tstart) - 0.5)}
-Rramp_a ramp_a inn_a 1k
+Vshift_a shift_a ramp_a 0
+Rramp_a shift_a inn_a 1k
 Cosc_a inn_a 0 800f
-Rramp_b ramp_b inn_b 1k
+Vshift_b shift_b ramp_b 0
+Rramp_b shift_b inn_b 1k
 Cosc_b inn_b 0 800f
 
 * REFERENCES, through the buffer's output resistance and the mux wire
@@ -118,5 +120,37 @@ let cur_a = -ia*1e6
 let cur_b = -ib*1e6
 echo "supply_top_ua = $&cur_a"
 echo "supply_bottom_ua = $&cur_b"
+
+* STATIC TRIP POINT
+* bisection on op points, because a dc sweep hands the sweep value to time in the ramp sources
+* positive offset means vtri must overshoot the reference, as a delay does
+set half_level = $&vhalf
+set lo_a = 0.27
+set hi_a = 0.33
+set lo_b = -0.33
+set hi_b = -0.27
+repeat 18
+  let mid_a = ($lo_a + $hi_a)/2
+  let mid_b = ($lo_b + $hi_b)/2
+  set mid_a = $&mid_a
+  set mid_b = $&mid_b
+  alter Vshift_a = $mid_a
+  alter Vshift_b = $mid_b
+  op
+  if v(chg_a) > $half_level
+    set lo_a = $mid_a
+  else
+    set hi_a = $mid_a
+  end
+  if v(chg_b) > $half_level
+    set lo_b = $mid_b
+  else
+    set hi_b = $mid_b
+  end
+end
+let offset_top = ($mid_a - 0.3)*1e3
+let offset_bottom = -($mid_b + 0.3)*1e3
+echo "offset_top_mv = $&offset_top"
+echo "offset_bottom_mv = $&offset_bottom"
 .endc
 .end
