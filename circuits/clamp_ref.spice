@@ -1,0 +1,19 @@
+.subckt clamp_ref vdd vss pu pu_b vbp vbpc va vb
+
+* FEEDS
+XPA pam vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy of I_PTAT
+XPAC va vbpc pam vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode
+XPB pbm vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPBC vb vbpc pbm vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* CLAMP PAIR
+* Each n-well sits on its own source, so the body effect cannot pull the two apart.
+XCA vss vss va va sky130_fd_pr__pfet_01v8 w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 20 times the lvt W/L lowers va under 0.95 V at ss_cold
+XCB vss vss vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 because the lvt threshold collapses at 0.35 um and vb falls to 50 mV at ff_hot
+
+* POWER DOWN
+XOFF1 vbp pu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias gates to their off rails
+XOFF2 vbpc pu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XOFF3 va pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ outputs held low, so no buffer input floats
+XOFF4 vb pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends clamp_ref
