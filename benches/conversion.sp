@@ -7,29 +7,31 @@ habitat-probe conversion from the sample edge to idle
 .tran 5n 150u 0 20n
 
 .control
-save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.xcore.chg) v(xip.xana.xcore.vtri)
-+ v(xip.xana.xcore.vref) i(vip) v(xip.xana.va) v(xip.xana.vb)
+save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.chg) v(xip.xana.xcore.vtri)
++ v(xip.xana.xcore.vref) i(vip) v(vdd_ip) v(xip.xana.va) v(xip.xana.vb)
++ v(xip.xana.xcore.xcmp.tail_n) v(xip.xana.xcore.xcmp.tail_p) v(xip.xana.xbufa.tail) v(xip.xana.xbufb.tail)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 run
 
 * TABLE FOR THE POST SCRIPT
+* Tail margins: the NMOS tails give V_DS, the PMOS tails V_SD.
 let power_up = v(xip.power_up)
 let ctrl = v(xip.ctrl)
-let chg = v(xip.xana.xcore.chg)
+let chg = v(xip.xana.chg)
 let vtri = v(xip.xana.xcore.vtri)
 let vref = v(xip.xana.xcore.vref)
 let supply_current = -i(vip)
+let va = v(xip.xana.va)
+let vb = v(xip.xana.vb)
+let comparator_tail_n = v(xip.xana.xcore.xcmp.tail_n)
+let comparator_tail_p = v(vdd_ip) - v(xip.xana.xcore.xcmp.tail_p)
+let buffer_n_tail = v(xip.xana.xbufa.tail)
+let buffer_p_tail = v(vdd_ip) - v(xip.xana.xbufb.tail)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata conversion.dat sample idle power_up ctrl chg vtri vref supply_current q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
-
-* CLAMP LEVELS DURING THE COUNT
-meas tran va avg v(xip.xana.va) from=30u to=100u
-meas tran vb avg v(xip.xana.vb) from=30u to=100u
-let vab = va - vb
-echo "va = $&va"
-echo "vb = $&vb"
-echo "vab = $&vab"
+wrdata conversion.dat sample idle power_up ctrl chg vtri vref supply_current va vb
++ comparator_tail_n comparator_tail_p buffer_n_tail buffer_p_tail
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12
 .endc
 .end

@@ -106,6 +106,13 @@ proc synthetic {args} {
     }
     dict set table supply_current $flat
 
+    # Clamp levels and tail margins; one tail follows vtri so that its value
+    # at the crossings is known.
+    foreach {name level} [list va $va vb $vb comparator_tail_p 0.3 buffer_n_tail 0.35 buffer_p_tail 0.4] {
+        dict set table $name [lrepeat [llength $times] $level]
+    }
+    dict set table comparator_tail_n [dict get $table vtri]
+
     # Code bits, taken from the true count unless a code is given
     if {$code eq ""} {
         set period [expr {2 * (($va - $vb) / $slope + $delay_top + $delay_bottom) }]
@@ -245,6 +252,15 @@ test conversion-current {active current and energy of a constant supply current}
     list [near [dict get $figures active_current_ua] 5.0 1e-9] \
         [near [dict get $figures energy_nj] [expr {1.8 * 5e-6 * $length * 1e-6 * 1e9}] 1e-9]
 } -result {1 1}
+
+test conversion-levels {levels are read at the top and bottom crossings} -body {
+    set figures [conversion::figures [synthetic] 1.8]
+    # vtri turns 20 ns after each crossing: 0.8 + 1.6 mV at the top, 0.45 - 1.6 mV at the bottom
+    list [near [dict get $figures comparator_tail_n_top] 0.8016 1e-9] \
+        [near [dict get $figures comparator_tail_n_bottom] 0.4484 1e-9] \
+        [near [dict get $figures va_top] 0.8 1e-12] \
+        [near [dict get $figures vb_bottom] 0.45 1e-12]
+} -result {1 1 1 1}
 
 test conversion-no-wake {a run where power_up never rises fails} -body {
     set table [synthetic]

@@ -8,6 +8,7 @@ namespace eval conversion {
     variable settle_cycles 800     ;# WAKE start to MEASURE entry
     variable sync_cycles 3         ;# ctrl synchroniser and edge detector latency
     variable settle_tolerance 1e-3 ;# single period against the mean of the counted ones
+    variable levels {va vb comparator_tail_n comparator_tail_p buffer_n_tail buffer_p_tail}
 }
 
 # The code held in q0..q12, read at the last row.
@@ -94,6 +95,18 @@ proc conversion::comparator_delays {times vtri vref chg vdd start stop} {
     return $delays
 }
 
+# Mean of values at the given edge times.
+proc conversion::mean_at {times values edges} {
+    if {![llength $edges]} {
+        error "conversion: no edge to read a level at"
+    }
+    set sum 0.0
+    foreach edge $edges {
+        set sum [expr {$sum + [waveform::value_at $times $values $edge]}]
+    }
+    return [expr {$sum / [llength $edges]}]
+}
+
 proc conversion::figures {table vdd} {
     variable periods_counted
     variable sample_clock
@@ -147,6 +160,27 @@ proc conversion::figures {table vdd} {
     set delay [tcl::mathfunc::max {*}$delays]
     set delay_pct [expr {100.0 * $delay / ($mean / 2)}]
 
+    # Levels at the top crossings (chg falls) and the bottom ones (chg rises)
+    set chg [waveform::column $table chg]
+    set crossings {}
+    foreach {place direction} {top fall bottom rise} {
+        set inside {}
+        foreach edge [waveform::crossings $times $chg $threshold $direction] {
+            if {$edge >= $count_start && $edge <= $count_stop} {
+                lappend inside $edge
+            }
+        }
+        dict set crossings $place $inside
+    }
+    variable levels
+    set level_figures {}
+    foreach name $levels {
+        set values [waveform::column $table $name]
+        foreach place {top bottom} {
+            dict set level_figures ${name}_$place [mean_at $times $values [dict get $crossings $place]]
+        }
+    }
+
     # Supply current and energy
     set supply [waveform::column $table supply_current]
     set active [waveform::average $times $supply $count_start $count_stop]
@@ -158,7 +192,7 @@ proc conversion::figures {table vdd} {
     set idle [waveform::first_after $idle_edges $sample]
     set energy [expr {$vdd * [waveform::integral $times $supply $sample $idle]}]
 
-    return [dict create \
+    return [dict merge [dict create \
         code $code \
         overflow $overflow \
         expected_count [expr {$span * $sample_clock}] \
@@ -169,5 +203,5 @@ proc conversion::figures {table vdd} {
         comparator_delay_pct $delay_pct \
         active_current_ua [expr {$active * 1e6}] \
         energy_nj [expr {$energy * 1e9}] \
-        conversion_us [expr {($idle - $sample) * 1e6}]]
+        conversion_us [expr {($idle - $sample) * 1e6}]] $level_figures]
 }
