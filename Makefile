@@ -1,7 +1,7 @@
 RTL      := rtl/hp_counters.sv rtl/hp_fsm.sv rtl/hp_logic.sv rtl/hp_cosim.sv
 COSIM_SO := build/cosim/hp_cosim.so
 
-.PHONY: all cosim logic-test tcl-test conversion signoff test clean
+.PHONY: all cosim logic-test tcl-test conversion test clean
 
 all: cosim
 
@@ -30,18 +30,10 @@ tcl-test:
 conversion: cosim
 	signoff sim signoff/habitat_probe.toml conversion --corner tt
 
-# Every configuration in signoff/, whole; only SIGNOFF PASS is signed off
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-
-signoff: cosim
-	@echo "PENDING (signoff/pending):"
-	@grep -v '^\s*\(#\|$$\)' signoff/pending || true
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-
+# Own tests, the RTL testbench, then signoff run on every configuration in
+# signoff/; only SIGNOFF PASS is signed off
 test: cosim
-	@tclsh tests/all.tcl
-	@$(MAKE) --no-print-directory logic-test
-	@$(MAKE) --no-print-directory signoff
+	tclsh tests/run.tcl
 
 clean:
 	rm -rf build/cosim build/hp_logic_tb.vvp

@@ -4,7 +4,7 @@ habitat-probe conversion from the sample edge to idle
 
 .include $ROOT/benches/lib/ip_host.inc
 
-.tran 5n 150u 0 20n
+.tran 2n 120u 0 4n
 
 .control
 save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.chg) v(xip.xana.xcore.vtri)

@@ -27,33 +27,33 @@ xcmp cmp_src 0 0 vdd_bench vdd_bench comp_en sky130_fd_sc_hd__buf_1
 xana vdd_a vdd_sw_a 0 clk_ref power_up startup set_tri comp_en ctrl hp_analog
 cctrl ctrl 0 10f                    $ synchroniser input and wire
 
-.tran 5n 60u 0 20n
+.tran 2n 70u 0 4n
 
 .control
 save v(ctrl)
 
-* One run per supply. Each period is the mean of the second and third, after the bias has settled.
+* One run per supply. Each period is the mean of the fourth and fifth, after the bias has settled.
 alterparam supply = 1.62
 reset
 run
-meas tran t_start when v(ctrl)=0.8 fall=2
-meas tran t_stop when v(ctrl)=0.8 fall=4
+meas tran t_start when v(ctrl)=0.8 fall=4
+meas tran t_stop when v(ctrl)=0.8 fall=6
 let period = (t_stop - t_start) / 2
 set period_low = "$&period"
 
 alterparam supply = 1.8
 reset
 run
-meas tran t_start when v(ctrl)=0.8 fall=2
-meas tran t_stop when v(ctrl)=0.8 fall=4
+meas tran t_start when v(ctrl)=0.8 fall=4
+meas tran t_stop when v(ctrl)=0.8 fall=6
 let period = (t_stop - t_start) / 2
 set period_typical = "$&period"
 
 alterparam supply = 1.98
 reset
 run
-meas tran t_start when v(ctrl)=0.8 fall=2
-meas tran t_stop when v(ctrl)=0.8 fall=4
+meas tran t_start when v(ctrl)=0.8 fall=4
+meas tran t_stop when v(ctrl)=0.8 fall=6
 let period = (t_stop - t_start) / 2
 set period_high = "$&period"
 

@@ -3,9 +3,9 @@
 .subckt hp_analog vdd vdd_sw vss clk_ref power_up startup set_tri comp_en ctrl
 
 * POWER-UP LEVELS
-xpub pu_b power_up vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ hvt, on while asleep
+xpub pu_b power_up vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ hvt, on while asleep
 xpubn pu_b power_up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42         $ long L, off and leaking while asleep
-xpup pu pu_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26         $ drives every block's pu gate
+xpup pu pu_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26         $ drives every block's pu gate
 xpun pu pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * CLOCK PHASES

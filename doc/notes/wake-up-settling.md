@@ -1,0 +1,49 @@
+# Wake-up settling of the oscillator period
+
+The first oscillator periods after power_up were 4 to 5% short, and the period crept up by another 0.5 to 1% until about 40 us. We traced this to the comparator's PMOS tail. Its sixteen W = 2 um, L = 8 um copies put about 2.3 pF of gate on vbp, nearly half of the node's capacitance, and vbp is the slow node of the beta multiplier loop. The core therefore recovered slowly from the start-up kick. The tail's source also moves with the lower comparator input by up to 0.25 V at every crossing, and its gate-drain capacitance kicked vbp by up to 5 mV (ss_cold) at each crossing. The NMOS tail did the same to vbn (3 mV at tt). With the comparator's bias held by ideal sources, the period that started at 19.7 us was within 0.1% of the final value.
+
+The slow recovery of vbpc (0.18 V at 10 us against 0.35 V final, tt) matters much less. In the same run with ideal comparator bias, vbpc was still 20 mV low at 20 us. Every PMOS copy sees the same cascode bias as the core mirror, so a low vbpc changes little while the cascodes stay saturated.
+
+## Changes
+
+- The comparator tails mirror local diodes. One unit PMOS copy of vbp feeds an NMOS diode for the NMOS tail, and one unit NMOS copy of vbn feeds a PMOS diode for the PMOS tail. vbp and vbn now carry a single unit gate each for the comparator, and the crossings no longer reach them.
+- The PMOS tail copies and their diode are W = 0.5 um, L = 2 um (the unit's W/L, 1/16 of its area), so the local node settles within about 2 us of power_up. Each tail still carries 16 (PMOS) and 4 (NMOS) times I_PTAT.
+- The vbpc generator runs at the full I_PTAT from a unit sink on vbn, through three L = 16 um diodes instead of fourteen at a quarter of I_PTAT. vbpc now settles with the core, by 12 to 15 us instead of about 40 us, and ends 10 to 30 mV from its old value (0.363, 0.164 and 0.603 V at tt, ss_cold and ff_hot). The sink sits on vbn rather than on N0's gate because the gate carries about ten times more 2 MHz ripple.
+
+The start-up devices XST1 to XST3 and their gate net kick are unchanged.
+
+## Results
+
+Single periods from ctrl falling edges, in us, with the start of each period after power_up, on hp_analog alone with the supply testbench sequence. The maximum time step was 4 ns (see below). ss_cold here is the ss process at 1.62 V and -40 C.
+
+| Corner | Design | 13 us | 19.7 us | 26 us | 32.5 us | 39 us | 45 us | 52 us |
+|---|---|---|---|---|---|---|---|---|
+| tt | before | 6.2004 | 6.4076 | 6.4480 | 6.4400 | 6.4490 | 6.4545 | 6.4520 |
+| tt | after | 6.4440 | 6.4080 | 6.4125 | 6.4120 | 6.4120 | 6.4195 | 6.4200 |
+| ss_cold | before | 6.1078 | 6.3569 | 6.4023 | 6.4040 | 6.4084 | 6.4040 | 6.4080 |
+| ss_cold | after | 6.4720 | 6.4560 | 6.4440 | 6.4400 | 6.4490 | 6.4555 | 6.4588 |
+| ff_hot | before | 6.2814 | 6.5280 | 6.5840 | 6.5906 | 6.5880 | 6.5960 | 6.5974 |
+| ff_hot | after | 6.5429 | 6.5237 | 6.5120 | 6.5080 | 6.5080 | 6.5040 | 6.5000 |
+
+The bias lines now settle within 12 to 15 us at every corner. After that the periods still move by about ±0.15% at tt and ss_cold, and at ff_hot they drift by 0.3% until about 45 us.
+
+Other figures after the change:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Comparator delay (% of half period) | 0.63 | 0.55 | 0.94 |
+| Comparator supply, top / bottom (uA) | 4.79 / 4.10 | 3.28 / 3.12 | 6.29 / 5.50 |
+| Worst buffer phase margin (deg) | 67.2 | 66.2 | 68.4 |
+| start_us, zero-current state | 8.01 | 6.01 | 5.01 |
+| Mirror V_DS margin, P0 (mV) | 266 | 195 | 299 |
+| Clamp cascode V_DS margin, PAC (mV) | 587 | 329 | 869 |
+
+The core draws 60 nA more for vbpc, and the comparator 0.16 to 0.26 uA more. start_us at tt rose from 5.0 to 8.0 us because the copy current of the zero-current case dips to 72.2 nA around 7 us, just under the 10% line at 72.5 nA. It dipped to 72.6 nA before.
+
+## Limits of the simulation
+
+With the benches' maximum time step of 20 ns, ngspice alone scatters single periods by ±0.3 to 0.5%, even with every bias line held by an ideal source. At 4 ns the same run scatters by under 0.01%, and the simulation takes about 1.5 times as long. The 0.1% criterion therefore cannot be judged at a 20 ns step. Tighter reltol does not help and moves the mean period by 0.3 to 0.6%.
+
+At ff_hot the period ends at exactly 13 reference cycles (6.5000 us) and stays there, so the oscillator locks to f_REF/13. A locked period does not follow temperature, which will show as a flat step in the transfer curve wherever the period comes near a whole number of reference cycles. The remaining ±0.15% movement at tt and ss_cold, where the period is near 12.8 and 12.9 cycles, is probably the same pulling.
+
+In the conversion testbench at tt (20 ns step), the first full period at -40 C is within 0.13% of the mean of the counted periods, but the scatter of ±0.25% (-40 C) and ±0.6% (85 C) still gives settle_us of 87 and 65 us. At 27 C the run logged "XSPICE time is behind vtime" at 11.1 us, just after the ctrl glitch at comp_en, and the logic then stored 4095 with overflow set. The unchanged circuit logs the same message at 77.6 us, after its conversion is over, so the failure depends on where the time steps happen to fall.
