@@ -9,10 +9,10 @@ habitat-probe power-down current after a conversion
 save v(idle) i(vip) v(xip.vdd_sw)
 run
 
-* The window opens 15 us after idle rises, once the bias filters have reached their rails.
+* The window opens 40 us after idle rises, once the bias filters and vdd_sw have decayed.
 meas tran t_idle when v(idle)=0.9 rise=1 from=2u
-let from = t_idle + 15u
-let to = t_idle + 35u
+let from = t_idle + 40u
+let to = t_idle + 60u
 meas tran i_vdd avg i(vip) from=$&from to=$&to
 meas tran vdd_sw_end find v(xip.vdd_sw) at=$&to
 let current_na = -i_vdd * 1e9

@@ -57,6 +57,9 @@ xpair_pp nd_b inp tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.
 xpair_pn nd_a inn tail_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdiode_a nd_a nd_a vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                $ narrow, keeps nd under 0.5 V so the PMOS pair stays saturated at ff_hot
 xdiode_b nd_b nd_b vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Asleep, the lvt fold devices leak into the diodes, and the gain stage mirrors that leak.
+xnd_a_off nd_a pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnd_b_off nd_b pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * GAIN STAGE
 xout_na po nd_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
