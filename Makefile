@@ -28,7 +28,7 @@ tcl-test:
 
 # One conversion at tt, 27 C: the code and every figure of the run
 conversion: cosim
-	signoff sim signoff/habitat_probe.toml conversion --corner tt
+	signoff sim signoff/habitat_probe.toml conversion --corner tt --at temp=27 --out build/conversion
 
 # Own tests, the RTL testbench, then signoff run on every configuration in
 # signoff/; only SIGNOFF PASS is signed off
