@@ -46,7 +46,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - misses comparator_delay
      - Low-gain preamplifier with diode loads ahead of the gain stage, 3 to 4 uA
        for the comparator, sized on a ramp bench at both crossings.
-     - comparator_ramp bench; comparator_delay and supply_sensitivity rows.
+     - comparator_ramp bench; comparator_delay row (met, 0.99% at
+       ss_cold) and supply_sensitivity row (pending).
    * - R4
      - A code register of standard-cell flops alone leaks about 57 nA at
        ff_hot, and the whole logic several hundred nA, while the planned
@@ -56,7 +57,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        the 13 code bits stay on VDD, as low-leakage transistor latches, with
        isolation gates on VDD. The power-down bench holds every transistor
        block after a conversion.
-     - power_down_current row.
+     - power_down_current row: 1.8 nA at ff_hot, 85 C on the schematic
+       (doc/notes/lvt-leakage-asleep.md).
    * - R5
      - With C_F = 2 C_REF the node X steps by a third at each phi1 and single
        periods scatter by 0.3 to 0.4%, so the 0.1% settling criterion is met
@@ -64,7 +66,9 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - misses wake_up
      - C_F = 4 C_REF, about 1.2 pF on vbp and vbn, settling judged on single
        periods against the mean of the NP counted periods.
-     - wake_up row (settle_us of the conversion bench).
+     - wake_up row (settle_us of the conversion bench), pending: the period
+       is also pulled toward whole numbers of f_REF cycles
+       (doc/notes/wake-up-settling.md).
    * - R6
      - The beta-multiplier pair's offset adds a temperature-independent part
        to the current that two-point trim cannot remove, about 0.26 C per mV

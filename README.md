@@ -1,0 +1,148 @@
+# habitat-probe
+
+habitat-probe is a duty-cycled on-die temperature sensor IP for SKY130. It wakes from power-down on a rising edge of `sample`, converts temperature into a 12-bit inverse-PTAT count and goes back to sleep, holding the code on the always-on supply. The count follows N = A/T + B, and two-point trim fits A and B.
+
+The sensor carries the slew-rate controlled triangular relaxation oscillator of a 22 nm FD-SOI current-mode design (J. S. Ege and S. H. Egge, "Design and implementation of a 0.01 mm² current-mode temperature sensor in 22 nm FD-SOI with a sensing range of -40 °C to 125 °C and 6.3 nW at 0.8 V", master's thesis, Norwegian University of Science and Technology, 2023) into bulk SKY130. A switched-capacitor beta multiplier makes a PTAT current I = V_X·C_REF·f_REF, where V_X is set by the transistor ratio K = 8 of the pair. That current slews C_OSC between two clamp voltages, va from a diode-connected pfet_01v8 and vb from a pfet_01v8_lvt, so the oscillator period is
+
+T_osc = 2·C_OSC·(V_A − V_B) / (V_X·C_REF·f_REF)
+
+and the logic counts a 32 MHz clock over NP = 8 periods.
+
+```
+ sample ──► aon_ctrl (VDD): wake latch, pfet_01v8_hvt header ──► vdd_sw, isolation, logic reset
+                │                                                   │
+ q[12:0] ◄── code_register (VDD, 13 latches) ◄── store ── hp_logic (SystemVerilog on vdd_sw)
+                                                                    │ power_up startup set_tri comp_en
+ clk_ref 2 MHz ──► noc ──phi1/phi2──► ptat_core ◄── cap_array (C_REF, C_F)
+                                        │ vbp vbpc vbn vbnc
+            ┌───────────────┬───────────┼──────────────┐
+        clamp_ref      ota_buffer_n/p   integrator ◄── cap_array (C_OSC)
+        va, vb ──────► va_buf, vb_buf ──► vref, vtri ──► comparator ──► chg ──► ctrl
+```
+
+Changes from the FD-SOI original, and why:
+
+- The back-gate clamp pair has no bulk equivalent. It becomes a pfet_01v8 (L = 0.35 um) and pfet_01v8_lvt (L = 1 um) pair, each n-well on its own source, with the pfet_01v8 at 20 times the lvt's W/L to lower va at ss_cold.
+- The comparator is no longer PMOS-input only. No single input pair covers vb at ff_hot (0.25 V) and va at ss_cold (0.95 V) from 1.62 V, so a pfet_01v8_lvt pair and an nfet_01v8_lvt pair work side by side.
+- The code register and the wake latch are low-leakage transistor latches on VDD, and the logic sits behind a header, because standard-cell flops alone would leak about 57 nA at ff_hot.
+
+## Results
+
+The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-23. Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the logic through d_cosim); no layout is drawn yet. The verdict of that run was SIGNOFF OPEN: 7 of 18 rows met, and every other row stands in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.82 LSB | tt, 85 C | met |
+| conversion_every_corner: the same at every corner | 2 LSB | 0.42 LSB | ss_cold | met |
+| wake_up: power_up to a period settled within 0.1% | 25 us | 64.5 us | tt | missed (26.3 to 64.5 us) |
+| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 8.82 uA | tt | met |
+| comparator_delay: share of the half period | 1% | 0.98% | ss_cold | met |
+| power_down_current: whole IP at 85 C | 20 nA | 1.81 nA | ff_hot | met |
+| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 1.46% | ss_cold | missed (schematic; the row asks for the extracted core) |
+| stability: phase margin of each buffer with its real load | 45 deg | 66.2 deg | ss_cold | met |
+| start_up: zero-current state and supply ramp to 90% current | 10 us | 8.0 us | tt | met |
+| inaccuracy_two_point, resolution, count_cold, model_agreement | | | | the model is not built yet |
+| logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | | | not built yet |
+| energy_per_conversion (stretch) | 1 nJ | 2.26 nJ | ff_hot | missed |
+| inaccuracy_one_point (stretch) | 3 C | | | the model is not built yet |
+
+The codes of that run were 2327, 1637 and 1229 at -40, 27 and 85 C at tt, 1647 at ss_cold (-40 C) and 1660 at ff_hot (85 C), with oscillator periods of 9.09, 6.39, 4.80, 6.44 and 6.48 us.
+
+## Ports and supplies
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| vdd | supply | | 1.8 V ±10%, always on |
+| vss | supply | | ground |
+| rst_n | input | VDD | low clears the wake latch and sets the code register to 4095 with overflow (no data) |
+| enable | input | VDD | low aborts a conversion at once and keeps the last code |
+| sample | input | VDD | a rising edge wakes the sensor; a held level does not wake it again |
+| clk_ref | input | VDD | 2 MHz reference for the switched capacitor |
+| clk_s | input | vdd_sw | 32 MHz sample clock of the logic |
+| idle | output | VDD | high while the sensor sleeps; rises when the code is stored |
+| q[11:0] | output | VDD | code N |
+| q[12] | output | VDD | overflow: the count saturated or the watchdog ended the conversion |
+
+clk_ref and clk_s must run from the rising edge of sample until idle rises, and may stop otherwise. A conversion takes about 65 us at 85 C and 105 us at -40 C at the typical corner.
+
+## Using it
+
+Two commands do all the set-up on a machine with the tools below:
+
+```
+make conversion    # builds the logic for d_cosim, runs one conversion at tt and prints the code and its figures
+make test          # the whole check: own tests, the RTL testbench, then signoff run on every configuration
+```
+
+`make conversion` runs the conversion testbench once at the typical corner and 27 C, and prints the code, the overflow bit and every figure of the run (about 8 minutes). `make test` ends with one line of counts. CI (`.ci/run`) installs what it uses and calls `make test`.
+
+The specification is judged by `signoff`, the project's sign-off command, against signoff/habitat_probe.limits.toml (a copy of the locked limits). Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN, and each pending row is still run and printed.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the sign-off: runs every bench at every corner and holds each figure to its limit |
+| ngspice 45 with XSPICE and d_cosim | every bench; the logic runs inside it through d_cosim |
+| Verilator 5 | compiles the logic for d_cosim (through ngspice's vlnggen script) |
+| Icarus Verilog | the RTL testbench tests/rtl/hp_logic_tb.sv |
+| Tcl 8.6 with tcllib | the conversion measurements, their tests and the test driver |
+| g++, make | the d_cosim library and the build |
+| SKY130 PDK (sky130A) under $PDK_ROOT | sky130_fd_pr devices and sky130_fd_sc_hd cells |
+
+## Conversion sequence
+
+| State | Outputs of the logic | Leaves when |
+|---|---|---|
+| WAKE | power_up, startup, set_tri | 32 cycles (1 us) |
+| SETTLE | power_up, set_tri, comp_en from cycle 320; set_tri drops two cycles after comp_en | cycle 800 (25 us) after WAKE began |
+| MEASURE | power_up, comp_en; the sample counter runs from the first falling ctrl edge to the eighth after it | 8 periods counted, or saturation, or a watchdog of 5120 cycles (code 4095, overflow 1) |
+| STORE | store for one cycle | then DONE |
+| DONE | done | the wake latch clears, vdd_sw falls, idle rises |
+
+The watchdog allows 4095 counts plus one full period from MEASURE entry, because the count starts only at the first ctrl edge.
+
+## Operating point
+
+These figures are from schematic runs. The clamp and bias figures come from the bias testbench (`signoff sim signoff/habitat_probe.toml bias --corner C --at temp=-40,0,27,85`), written up in doc/notes/code-window.md. The headroom figures come from the conversion testbench in the sign-off run of the Results table, read at the top (va) and bottom (vb) crossings of the counted periods.
+
+| Corner | I_PTAT at 27 C | V_A − V_B at -40 / 27 / 85 C | c0 | c1 |
+|---|---|---|---|---|
+| tt | 80.6 nA | 0.354 / 0.313 / 0.278 V | 0.494 V | -0.605 mV/K |
+| ss (1.62 V) | 94.9 nA | 0.256 / 0.217 / 0.183 V | 0.394 V | -0.589 mV/K |
+| ff (1.98 V) | 67.6 nA | 0.446 / 0.404 / 0.369 V | 0.591 V | -0.620 mV/K |
+
+V_X of the beta multiplier sits 22 to 28% above V_T ln 8 in the kit's models, so I_PTAT is about 80 nA at 27 C rather than 64 nA. V_A − V_B falls with temperature at every corner, which widens the code window. With C_OSC = 15 units (750 fF) the window from the corner fits is N(27 C, tt) between 1010 (resolution of 0.25 C at ss) and 2260 (4095 counts at -40 C, ff), and the design sits at 1504 by the fit and 1637 in the transistor conversion at 27 C.
+
+| Stage | Figure | ss_cold at va | ss_cold at vb | ff_hot at va | ff_hot at vb |
+|---|---|---|---|---|---|
+| clamp levels | va, vb | 0.955 V | 0.700 V | 0.621 V | 0.253 V |
+| comparator NMOS tail | V_DS | 0.377 V | 0.159 V | 0.237 V | 0.007 V |
+| comparator PMOS tail | V_SD | 0.072 V | 0.269 V | 1.001 V | 1.295 V |
+| ota_buffer_n tail | V_DS | 0.419 V | 0.420 V | 0.251 V | 0.252 V |
+| ota_buffer_p tail | V_SD | 0.201 V | 0.201 V | 1.196 V | 1.199 V |
+
+Each comparator pair is meant to decide one crossing only: the NMOS pair the va crossing, the PMOS pair the vb crossing. The tail of the pair that is not deciding collapses (0.007 V for the NMOS tail at vb, ff_hot, and 0.072 V for the PMOS tail at va, ss_cold), and it recovers within the half period before its own crossing. At their own crossings the comparator tails keep 0.24 to 0.38 V at ff_hot and ss_cold, ota_buffer_n's tail keeps 0.25 V at ff_hot, and ota_buffer_p's tail only 0.20 V at ss_cold. The thresholds behind these margins were not extracted per device, so the 150 mV rule is not yet checked as a margin beyond saturation.
+
+## Status
+
+The whole sensor is on transistors, with the logic running in ngspice through d_cosim, and it converts at every corner. Rows not yet met, and parts of the specification not built yet, stand in signoff/pending with their figures and reasons. The main open points are these:
+
+- wake_up: after the bias settles, the period still moves by 0.15 to 0.3%, and at ff_hot it locks to 13 reference cycles (6.500 us). The switched-capacitor clock pulls the oscillator toward whole numbers of f_REF cycles, which would also put flat steps into the transfer curve. The coupling path is not found yet.
+- supply_sensitivity: the period rises by 1.1 to 1.5% from 1.62 to 1.98 V, against 0.2% (doc/notes/supply-sensitivity.md).
+- The comparator's random offset was about 11 mV (one sigma, ten fixed-seed samples at tt of the comparator ramp bench, run outside CI on the comparator before its tails moved onto local diodes) because its preamplifier gain is close to 1. It has not been rerun. The two crossings use different pairs, so the offsets add to V_A − V_B and must be carried into the model's random inaccuracy.
+- The model, the logic's reset bench and the OpenROAD flow, the layout of osc_core and the planted faults that come with them are not built yet.
+
+The design notes in doc/notes/ record each failure met so far with its cause and fix, and doc/design_review.rst keeps the review of the plan.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block; hp_analog, osc_core and habitat_probe are the levels above |
+| rtl/ | hp_fsm, hp_counters, hp_logic and the d_cosim wrapper hp_cosim |
+| benches/ | the sign-off benches; benches/blocks/ holds the block benches used while designing |
+| benches/lib/ | the conversion measurements (Tcl), read by the conversion bench's post script |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | tcltest tests of the measurements, the RTL testbench, planted faults and test cases |
+| doc/ | the design review table and one note a design failure, with cause and fix |
