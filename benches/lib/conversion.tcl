@@ -64,19 +64,31 @@ proc conversion::settle_index {periods first last mean} {
     return $index
 }
 
+# Comparator decisions inside a window: chg falls at the top crossings, rises at the bottom ones.
+proc conversion::decisions {times chg vdd start stop} {
+    set result {}
+    foreach {place direction} {top fall bottom rise} {
+        set inside {}
+        foreach edge [waveform::crossings $times $chg [expr {$vdd / 2}] $direction] {
+            if {$edge >= $start && $edge <= $stop} {
+                lappend inside $edge
+            }
+        }
+        dict set result $place $inside
+    }
+    return $result
+}
+
 # Delay from each crossing of vtri through vref to the chg edge that answers it.
-proc conversion::comparator_delays {times vtri vref chg vdd start stop} {
+proc conversion::comparator_delays {times vtri vref decisions} {
     set difference {}
     foreach a $vtri b $vref {
         lappend difference [expr {$a - $b}]
     }
     set delays {}
-    foreach {edge_direction cross_direction} {fall rise rise fall} {
+    foreach {place cross_direction} {top rise bottom fall} {
         set crossings [waveform::crossings $times $difference 0.0 $cross_direction]
-        foreach edge [waveform::crossings $times $chg [expr {$vdd / 2}] $edge_direction] {
-            if {$edge < $start || $edge > $stop} {
-                continue
-            }
+        foreach edge [dict get $decisions $place] {
             set cross {}
             foreach candidate $crossings {
                 if {$candidate <= $edge} {
@@ -154,30 +166,19 @@ proc conversion::figures {table vdd} {
     # Comparator
     set count_start [lindex $edges $first]
     set count_stop [lindex $edges [expr {$first + $periods_counted}]]
-    set delays [conversion::comparator_delays $times \
-        [waveform::column $table vtri] [waveform::column $table vref] \
-        [waveform::column $table chg] $vdd $count_start $count_stop]
+    set decisions [decisions $times [waveform::column $table chg] $vdd $count_start $count_stop]
+    set delays [comparator_delays $times \
+        [waveform::column $table vtri] [waveform::column $table vref] $decisions]
     set delay [tcl::mathfunc::max {*}$delays]
     set delay_pct [expr {100.0 * $delay / ($mean / 2)}]
 
-    # Levels at the top crossings (chg falls) and the bottom ones (chg rises)
-    set chg [waveform::column $table chg]
-    set crossings {}
-    foreach {place direction} {top fall bottom rise} {
-        set inside {}
-        foreach edge [waveform::crossings $times $chg $threshold $direction] {
-            if {$edge >= $count_start && $edge <= $count_stop} {
-                lappend inside $edge
-            }
-        }
-        dict set crossings $place $inside
-    }
+    # Levels at the top and bottom crossings
     variable levels
     set level_figures {}
     foreach name $levels {
         set values [waveform::column $table $name]
         foreach place {top bottom} {
-            dict set level_figures ${name}_$place [mean_at $times $values [dict get $crossings $place]]
+            dict set level_figures ${name}_$place [mean_at $times $values [dict get $decisions $place]]
         }
     }
 
