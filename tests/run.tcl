@@ -28,16 +28,18 @@ proc run {args} {
 # Suites that close with their own counts
 foreach suite {{tclsh tests/all.tcl} {make --no-print-directory logic-test}} {
     lassign [run {*}$suite] code output
-    if {[regexp -line {(\d+) passed, (\d+) failed\s*$} $output -> suite_passed suite_failed]} {
-        incr passed $suite_passed
-        incr failed $suite_failed
-    } else {
+    if {![regexp -line {(\d+) passed, (\d+) failed\s*$} $output -> suite_passed suite_failed]} {
         puts "test: '$suite' printed no counts"
-        incr failed
+        set suite_passed 0
+        set suite_failed 1
     }
-    if {$code != 0 && $failed == 0} {
-        incr failed
+
+    # A suite that exits non-zero counts as failed even if its own counts say not.
+    if {$code != 0 && $suite_failed == 0} {
+        set suite_failed 1
     }
+    incr passed $suite_passed
+    incr failed $suite_failed
 }
 
 # Sign-off, one configuration at a time
