@@ -18,7 +18,9 @@ module hp_logic #(
 
   logic [1:0] reset_sync;
   logic [1:0] enable_sync;
-  logic [2:0] ctrl_sync;          // two synchroniser stages and the edge detector
+  logic [3:0] ctrl_sync;          // two synchroniser stages and two more samples
+  logic       ctrl_level;         // ctrl after the runt filter
+  logic       ctrl_level_q;
   logic       rst_n;
   logic       fall;
   logic       measure;
@@ -43,11 +45,28 @@ module hp_logic #(
       ctrl_sync   <= '0;
     end else begin
       enable_sync <= {enable_sync[0], enable};
-      ctrl_sync   <= {ctrl_sync[1:0], ctrl};
+      ctrl_sync   <= {ctrl_sync[2:0], ctrl};
     end
   end
 
-  assign fall = ctrl_sync[2] && !ctrl_sync[1];
+  // RUNT FILTER
+  // ctrl takes a new level only after three equal samples, so a pulse shorter
+  // than two sample cycles at a comparator crossing can never count as an
+  // edge. Every edge is delayed alike, so the count is unchanged.
+  always_ff @(posedge clk or negedge rst_sw_n) begin
+    if (!rst_sw_n) begin
+      ctrl_level   <= 1'b0;
+      ctrl_level_q <= 1'b0;
+    end else begin
+      if (ctrl_sync[3:1] == 3'b111)
+        ctrl_level <= 1'b1;
+      else if (ctrl_sync[3:1] == 3'b000)
+        ctrl_level <= 1'b0;
+      ctrl_level_q <= ctrl_level;
+    end
+  end
+
+  assign fall = ctrl_level_q && !ctrl_level;
 
   // SEQUENCER
   hp_fsm u_fsm (

@@ -21,8 +21,10 @@ module hp_logic_tb;
   wire        startup  = dout[1];
   wire        power_up = dout[0];
 
-  int passed = 0;
-  int failed = 0;
+  int  passed = 0;
+  int  failed = 0;
+  real code_tolerance = 1.0;    // counts; wider where runts blur an edge
+  real runt_widths[6] = '{3.0, 10.0, 20.0, 31.0, 45.0, 62.0};
 
   hp_cosim dut (
     .din  ({clk, rst_sw_n, enable, ctrl}),
@@ -38,15 +40,36 @@ module hp_logic_tb;
   realtime ctrl_first  = 0.0;   // time of the first falling edge
   logic    ctrl_hold   = 1'b0;
 
+  // Runts of runt_width are laid on the oscillation. In the middle of each
+  // half period they invert ctrl; beside the edges they are high pulses, as a
+  // chattering comparator gives 10 ns after each fall and 13 ns before each rise.
+  realtime runt_width  = 0.0;
+  bit      runt_middle = 1'b0;
+  bit      runt_edges  = 1'b0;
+
+  function automatic bit inside_window(input realtime t, input realtime from, input realtime width);
+    return t >= from && t < from + width;
+  endfunction
+
   always #0.25 begin
     if (ctrl_period == 0.0)
       ctrl = ctrl_hold;
     else if ($realtime < ctrl_first)
       ctrl = 1'b1;
     else begin
-      realtime phase;
-      phase = ($realtime - ctrl_first) / ctrl_period;
-      ctrl  = (phase - $floor(phase)) >= 0.5;
+      realtime phase, since_fall, half;
+      phase      = ($realtime - ctrl_first) / ctrl_period;
+      since_fall = (phase - $floor(phase)) * ctrl_period;
+      half       = ctrl_period / 2;
+      ctrl       = since_fall >= half;
+      if (runt_width > 0.0) begin
+        if (runt_middle && (inside_window(since_fall, half / 2, runt_width) ||
+                            inside_window(since_fall, half + half / 2, runt_width)))
+          ctrl = !ctrl;
+        if (runt_edges && (inside_window(since_fall, 10.0, runt_width) ||
+                           inside_window(since_fall, half - 13.0 - runt_width, runt_width)))
+          ctrl = 1'b1;
+      end
     end
   end
 
@@ -140,7 +163,7 @@ module hp_logic_tb;
     if (expect_overflow)
       check(stored_code === 12'hfff, $sformatf("%s: code %0d, want 4095", name, stored_code));
     else
-      check(stored_code - counts <= 1.0 && counts - stored_code <= 1.0,
+      check(stored_code - counts <= code_tolerance && counts - stored_code <= code_tolerance,
             $sformatf("%s: code %0d, want %0.2f", name, stored_code, counts));
     check(!power_up && !comp_en && !set_tri && !startup && !store,
           {name, ": analog controls low in DONE"});
@@ -184,6 +207,22 @@ module hp_logic_tb;
     for (int lead = 0; lead <= 5; lead++)
       convert($sformatf("late first edge, lead %0d", lead), 4094.6, lead, 1'b0);
     convert("full scale 4095.0", 4095.0, 2.0, 1'b0);
+
+    // Runts on ctrl from 3 ns to just under two sample cycles. None may add
+    // an edge, which would cost an eighth of the count. Beside an edge a runt
+    // can move the edge by its own width, at the first and last edge alike.
+    foreach (runt_widths[i]) begin
+      runt_width  = runt_widths[i];
+      runt_middle = 1'b1;
+      convert($sformatf("runts of %0.2f ns mid-phase", runt_width), 1868.8, 200.0, 1'b0);
+      runt_middle = 1'b0;
+      runt_edges  = 1'b1;
+      code_tolerance = 1.0 + 2.0 * $ceil(runt_width / TCLK);
+      convert($sformatf("runts of %0.2f ns beside the edges", runt_width), 2222.3, 37.0, 1'b0);
+      runt_edges  = 1'b0;
+      code_tolerance = 1.0;
+    end
+    runt_width = 0.0;
 
     // Dead oscillator, held low and held high
     for (int i = 0; i < 2; i++) begin
