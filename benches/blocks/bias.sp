@@ -35,7 +35,7 @@ xnu nu_m vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnuc nu_d vbnc nu_m 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vnunit vdd_probe nu_d 0
 
-.save v(va) v(vb) v(c_f) v(vbp) v(vbpc) v(vbn) i(vpunit) i(vnunit) i(vcore) i(vclamp) i(vsw)
+.save v(va) v(vb) v(c_f) v(vbp) v(vbpc) v(vbn) v(xcore.vbp_core) v(xcore.vbn_core) i(vpunit) i(vnunit) i(vcore) i(vclamp) i(vsw)
 
 .control
 tran 5n 50u
@@ -54,6 +54,12 @@ meas tran vx_avg avg v(c_f) from=$&t_avg to=$&t_end
 meas tran vbp_avg avg v(vbp) from=$&t_avg to=$&t_end
 meas tran vbp_min min v(vbp) from=$&t_avg to=$&t_end
 meas tran vbp_max max v(vbp) from=$&t_avg to=$&t_end
+meas tran vbn_min min v(vbn) from=$&t_avg to=$&t_end
+meas tran vbn_max max v(vbn) from=$&t_avg to=$&t_end
+meas tran core_p_min min v(xcore.vbp_core) from=$&t_avg to=$&t_end
+meas tran core_p_max max v(xcore.vbp_core) from=$&t_avg to=$&t_end
+meas tran core_n_min min v(xcore.vbn_core) from=$&t_avg to=$&t_end
+meas tran core_n_max max v(xcore.vbn_core) from=$&t_avg to=$&t_end
 
 * SETTLING
 * The last reference cycle whose mean copy current is off the final value by more than 0.1%.
@@ -80,6 +86,8 @@ let hr_n1 = 1e3*(@m.xcore.xn1_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn1_0.m
 let hr_n0c = 1e3*(@m.xcore.xn0c.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn0c.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_n1c = 1e3*(@m.xcore.xn1c_0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xn1c_0.msky130_fd_pr__nfet_01v8[vdsat])
 let hr_p2 = 1e3*(abs(@m.xcore.xp2.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xp2.msky130_fd_pr__pfet_01v8[vdsat]))
+let hr_p3 = 1e3*(abs(@m.xcore.xp3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xp3.msky130_fd_pr__pfet_01v8[vdsat]))
+let hr_p3c = 1e3*(abs(@m.xcore.xp3c.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xcore.xp3c.msky130_fd_pr__pfet_01v8[vdsat]))
 let hr_pa = 1e3*(abs(@m.xclamp.xpa.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xclamp.xpa.msky130_fd_pr__pfet_01v8[vdsat]))
 let hr_pac = 1e3*(abs(@m.xclamp.xpac.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xclamp.xpac.msky130_fd_pr__pfet_01v8[vdsat]))
 let hr_pb = 1e3*(abs(@m.xclamp.xpb.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xclamp.xpb.msky130_fd_pr__pfet_01v8[vdsat]))
@@ -94,6 +102,9 @@ let i_noc_ua = -1e6*inoc
 let vab = va_avg - vb_avg
 let vx_mv = 1e3*vx_avg
 let ripple_vbp_mv = 1e3*(vbp_max - vbp_min)
+let ripple_vbn_mv = 1e3*(vbn_max - vbn_min)
+let ripple_core_p_mv = 1e3*(core_p_max - core_p_min)
+let ripple_core_n_mv = 1e3*(core_n_max - core_n_min)
 let settle_us = 1e6*settle
 echo "i_ptat_na = $&i_ptat_na"
 echo "i_nmos_na = $&i_nmos_na"
@@ -103,6 +114,9 @@ echo "vab = $&vab"
 echo "vx_mv = $&vx_mv"
 echo "vbp = $&vbp_avg"
 echo "ripple_vbp_mv = $&ripple_vbp_mv"
+echo "ripple_vbn_mv = $&ripple_vbn_mv"
+echo "ripple_vbp_core_mv = $&ripple_core_p_mv"
+echo "ripple_vbn_core_mv = $&ripple_core_n_mv"
 echo "settle_us = $&settle_us"
 echo "i_core_na = $&i_core_na"
 echo "i_clamp_na = $&i_clamp_na"
@@ -116,6 +130,8 @@ echo "hr_n1_mv = $&hr_n1"
 echo "hr_n0c_mv = $&hr_n0c"
 echo "hr_n1c_mv = $&hr_n1c"
 echo "hr_p2_mv = $&hr_p2"
+echo "hr_p3_mv = $&hr_p3"
+echo "hr_p3c_mv = $&hr_p3c"
 echo "hr_pa_mv = $&hr_pa"
 echo "hr_pac_mv = $&hr_pac"
 echo "hr_pb_mv = $&hr_pb"

@@ -57,6 +57,30 @@ Still open for these changes:
 - the buffer's phase margin with its new node
 - start-up, and the extra unit copy (87 nA) in the active current
 
+## Core changes applied
+
+ptat_core now holds the dummy of run A as XS1DR and feeds the sink copies from their own cascoded unit copy (XP3, XP3C into the diode XNO on vbn), while XP2 keeps the core's cascode bias and vbnc (doc/notes/fref-pull.md). At L = 0.5 um the dummy overshot, and I_PTAT rose by 0.18% at tt and 0.24% at ff from 1.62 to 1.98 V, so XS1DR is 0.43 um long. The figures below come from the bias testbench on the schematic, with the unit copy xpu for I_PTAT and the cascoded NMOS copy xnu for the sink side, at 27 C.
+
+| Process | I_PTAT at 1.62 / 1.98 V (nA) | I_PTAT change (%) | Sink / source change (%) |
+|---|---|---|---|
+| tt | 84.736 / 84.724 | −0.014 | +0.019 |
+| ss | 98.371 / 98.356 | −0.015 | +0.018 |
+| ff | 72.371 / 72.394 | +0.032 | +0.023 |
+
+`signoff sim signoff/habitat_probe.toml bias --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=27`
+
+At ss_cold (1.62 V, -40 C), XP3 keeps 201 mV and XP3C 614 mV of V_DS beyond saturation. The period figures of the supply testbench were not rerun, because the comparator and buffers were being changed at the same time.
+
+I_PTAT from the same testbench at the corners' own supplies (`signoff sim signoff/habitat_probe.toml bias --corner tt,ss_cold,ff_hot --at temp=-40,27,85`):
+
+| Corner | -40 C (nA) | 27 C (nA) | 85 C (nA) | V_X at 27 C (mV) |
+|---|---|---|---|---|
+| tt, 1.8 V | 67.34 | 84.81 | 100.66 | 66.61 |
+| ss, 1.62 V | 78.30 | 98.37 | 116.69 | 66.95 |
+| ff, 1.98 V | 57.34 | 72.39 | 86.09 | 66.25 |
+
+I_PTAT at 27 C is 5.2% (tt), 3.7% (ss) and 7.1% (ff) above the figures before the change, so the code window of doc/notes/code-window.md moves.
+
 ## Runs
 
 benches/supply.sp at tt, 27 C, with the maximum step at 4 ns, was run as one deck a supply. In a scratch copy of the cells, 0 V sense sources were added in series with XPAC, XPBC, XP0C, XNB, xsrc_casc and xsnk. Periods come from ctrl falling edges 4 to 6, as in the bench. Voltages and currents are averaged over 25 f_REF cycles from the first clk_ref edge after the fourth falling edge. A comparator delay is the time from vtri crossing vref to chg at vdd/2, averaged over the crossings in the window.

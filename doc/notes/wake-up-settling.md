@@ -47,3 +47,8 @@ With the benches' maximum time step of 20 ns, ngspice alone scatters single peri
 At ff_hot the period ends at exactly 13 reference cycles (6.5000 us) and stays there, so the oscillator locks to f_REF/13. A locked period does not follow temperature, which will show as a flat step in the transfer curve wherever the period comes near a whole number of reference cycles. The remaining ±0.15% movement at tt and ss_cold, where the period is near 12.8 and 12.9 cycles, is probably the same pulling.
 
 In the conversion testbench at tt (20 ns step), the first full period at -40 C is within 0.13% of the mean of the counted periods, but the scatter of ±0.25% (-40 C) and ±0.6% (85 C) still gives settle_us of 87 and 65 us. At 27 C the run logged "XSPICE time is behind vtime" at 11.1 us, just after the ctrl glitch at comp_en, and the logic then stored 4095 with overflow set. The unchanged circuit logs the same message at 77.6 us, after its conversion is over, so the failure depends on where the time steps happen to fall.
+
+## Output bias filter
+
+ptat_core now passes vbp to the copies through a low-pass and gives vbn its own diode (doc/notes/fref-pull.md). In hp_analog alone at a 1 ns step with reltol = 1e-4, every single period from 19.7 us (tt, 10 C), 19.2 us (ss_cold) and 24.8 us (ff_hot, 85 C) lies within 0.1% of the mean of the last eight. The bias testbench puts the copy current within 0.1% by 15.5 us at tt, 27 C. In the start-up testbench, start_us is 5.51 us at tt, 6.51 us at ss_cold and 5.51 us at ff_hot (`signoff sim signoff/habitat_probe.toml startup --corner tt,ss_cold,ff_hot`).
+
