@@ -8,8 +8,8 @@ XPBC vb vbpc pbm vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=
 
 * CLAMP PAIR
 * Each n-well sits on its own source, so the body effect cannot pull the two apart.
-XCA vss vss va va sky130_fd_pr__pfet_01v8 w=2.9 l=0.35 ad=0.841 as=0.841 pd=6.38 ps=6.38 $ 20 times the lvt W/L lowers va under 0.95 V at ss_cold
-XCB vss vss vb vb sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ L = 1 because the lvt threshold collapses at 0.35 um and vb falls to 50 mV at ff_hot
+XCA vss vss va va sky130_fd_pr__pfet_01v8 w=5.1 l=0.35 ad=1.479 as=1.479 pd=10.78 ps=10.78 $ W/L 14.6 sets how far into moderate inversion va runs, and with it the curvature that offsets V_X's
+XCB vss vss vb vb sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ L = 4 holds the lvt threshold up, so vb stays over 0.25 V at ff_hot
 
 * POWER DOWN
 XOFF1 vbp pu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bias gates to their off rails
