@@ -1,7 +1,8 @@
 RTL      := rtl/hp_counters.sv rtl/hp_fsm.sv rtl/hp_logic.sv rtl/hp_cosim.sv
 COSIM_SO := build/cosim/hp_cosim.so
+CORES    ?= $(shell nproc)
 
-.PHONY: all cosim logic-test tcl-test conversion test clean
+.PHONY: all cosim logic-test tcl-test conversion transfer mismatch test clean
 
 all: cosim
 
@@ -30,10 +31,18 @@ tcl-test:
 conversion: cosim
 	signoff sim signoff/habitat_probe.toml conversion --corner tt --at temp=27 --out build/conversion
 
+# hp_analog alone over the range at every corner: the two-point residual and its split
+transfer:
+	tclsh benches/transfer.tcl build/transfer tt,ss_cold,ff_hot -40,-35,-30,-25,-20,-15,-10,-5,0,5,10,15,20,25,30,35,40,45,50,55,60,65,70,75,80,85 $(CORES)
+
+# Ten fixed-seed mismatch samples at every corner: the residual at -40 C and the runts on ctrl
+mismatch:
+	tclsh benches/transfer.tcl build/mismatch tt,ss_cold,ff_hot -40,0,70 $(CORES) 10
+
 # Own tests, the RTL testbench, then signoff run on every configuration in
 # signoff/; only SIGNOFF PASS is signed off
 test: cosim
 	tclsh tests/run.tcl
 
 clean:
-	rm -rf build/cosim build/hp_logic_tb.vvp
+	rm -rf build

@@ -143,3 +143,30 @@ proc waveform::value_at {times values time} {
     }
     return $v0
 }
+
+# Least and greatest sample inside a window.
+proc waveform::extremes {times values start stop} {
+    set low Inf
+    set high -Inf
+    foreach t $times v $values {
+        if {$t >= $start && $t <= $stop} {
+            set low [expr {min($low, $v)}]
+            set high [expr {max($high, $v)}]
+        }
+    }
+    if {$low == Inf} {
+        error "waveform: no sample between $start and $stop"
+    }
+    return [list $low $high]
+}
+
+# Widths of the pulses between successive crossings of level, either way, from the first crossing after start.
+proc waveform::pulse_widths {times values level {start -Inf}} {
+    set edges {}
+    foreach edge [concat [crossings $times $values $level rise] [crossings $times $values $level fall]] {
+        if {$edge > $start} {
+            lappend edges $edge
+        }
+    }
+    return [periods [lsort -real $edges]]
+}
