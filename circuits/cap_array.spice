@@ -17,8 +17,8 @@ XCREF10 c_ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCREF11 c_ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * C_OSC
-* 15 units puts N(27 C, tt) near 1500, midway between the resolution limit at ss_cold and the
-* 12-bit limit at ff_hot.
+* 16 units fill the common-centroid core with C_REF and put N(27 C, tt) near 1570, between the
+* resolution limit at ss_cold and the 12-bit limit at ff, -40 C.
 XCOSC0 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCOSC1 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCOSC2 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -34,6 +34,7 @@ XCOSC11 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCOSC12 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCOSC13 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCOSC14 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCOSC15 c_osc vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * C_F
 * 48 units (4 C_REF) ring the core and shield it, since their own match does not matter.
@@ -87,7 +88,7 @@ XCF46 c_f vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCF47 c_f vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * DUMMIES
-* One fills the 7 x 4 core, twelve fill the outer ring.
+* Twelve fill the outer ring.
 XCDUM0 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDUM1 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDUM2 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -100,5 +101,4 @@ XCDUM8 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDUM9 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDUM10 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCDUM11 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCDUM12 vss vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 .ends cap_array
