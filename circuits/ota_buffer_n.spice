@@ -5,7 +5,6 @@ xbias_pass vbn pu vbn_local vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=
 xbias_off vbn_local pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmirror_off mirror pu vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xout_off out pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xcasc_off casc pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
 xtail1 tail vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ eight unit copies, 8 I_PTAT; a wide single device lands in another model bin
@@ -18,19 +17,8 @@ xtail7 tail vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd
 xtail8 tail vbn_local vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-xin_p drain_p in tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58            $ lvt leaves the tail 0.24 V at va of 0.6 V, ff_hot
-xin_n drain_n out tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-
-* CASCODES
-* Without them only xin_p's drain follows vdd, and the offset moves 2.7 mV over the supply range.
-xcas_p mirror casc drain_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcas_n out casc drain_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* CASCODE BIAS
-* A fixed gate cannot serve va from 0.6 to 0.95 V, so casc follows the tail. The replica's V_GS exceeds
-* the cascodes' by about 0.18 V, which sets the pair's V_DS, and its current returns through the tail.
-xcasc_src casc mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58     $ a quarter of a load, about I_PTAT
-xcasc_rep casc casc tail vss sky130_fd_pr__nfet_01v8 w=0.5 l=3 ad=0.145 as=0.145 pd=1.58 ps=1.58          $ regular threshold at high density against the lvt cascodes
+xin_p mirror in tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58            $ lvt leaves the tail 0.24 V at va of 0.6 V, ff_hot
+xin_n out out tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * MIRROR LOAD
 xload_d mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ lvt keeps the output side saturated at va 0.95 V, 1.62 V
