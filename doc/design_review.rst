@@ -109,3 +109,62 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - Watchdog of 5120 cycles, 4095 counts plus one full period.
      - tests/rtl testbench case with a count near 4095 and the latest first
        edge.
+   * - D1
+     - tt, trim at 0 and 70 C: the transfer reads +1.6 C at -40 C, and with
+       mismatch two of five samples miss 2.0 C at -40 C.
+     - misses inaccuracy_two_point
+     - Clamp pair resized (pfet_01v8 W/L 5.1/0.35 against a 4/4
+       pfet_01v8_lvt) so that the curvature of V_A - V_B cancels that of
+       V_X. The clamp sweep with the real core and buffers leaves at most
+       0.28, 0.34 and 0.20 C at tt, ss_cold and ff_hot, without the
+       comparator (doc/notes/transfer-curvature.md).
+     - ``make transfer`` (hp_analog alone, -40 to 85 C in 5 C steps, residual
+       split into core, buffers, comparator and the rest) and ``make
+       mismatch``; neither has been run on the whole path yet.
+   * - D2
+     - A mismatch sample at 0 C chattered at the bottom crossing, a 3 ns pulse
+       then 10 ns back, before the final edge.
+     - could add an edge
+     - hp_logic takes a new ctrl level only after three equal samples, so no
+       pulse under two sample cycles can count. A hold of chg in the
+       comparator was tried and not kept, because it leaked 20.8 nA asleep at
+       ff_hot (doc/notes/comparator-rework.md); the comparator fix is open.
+     - tests/rtl testbench runts of 3 to 62 ns mid-phase and beside the
+       edges, which the old edge detector fails; runts counted by the
+       transfer bench.
+   * - D3
+     - Periods lock to 14 and 13 f_REF cycles at tt, 10 C and ff_hot, 85 C.
+     - misses wake_up
+     - Most of the lock was numerical (4 ns step, default reltol). The real
+       part came from the V_X sawtooth on the core's vbp and vbn, so the
+       copies now see a low-pass from the core's own mirror gate and a
+       separate vbn diode (doc/notes/fref-pull.md). Single periods still
+       scatter by 0.08% at tt against 0.03%.
+     - wake_up row; the pull bench (benches/blocks/pull.sp). The 1 C sweeps
+       through whole-cycle points are not run yet.
+   * - D4
+     - The supply fixes were measured at tt only; the row read 1.1 to 1.5%.
+     - misses supply_sensitivity
+     - c_ref-side dummy on XS1 (L = 0.43 um) and sink copies from a cascoded
+       unit copy; I_PTAT moves under 0.035% over 1.62 to 1.98 V at every
+       corner (doc/notes/supply-sensitivity.md). The supply bench reads 0.42%
+       at tt. A cascoded ota_buffer_n pair cut its offset change from 2.7 to
+       0.26 mV but made the oscillator chatter in hp_analog, so it is not in
+       the design (doc/notes/buffer-supply.md).
+     - supply_sensitivity row, on the schematic until the core is drawn.
+   * - D5
+     - At ss, 1.62 V, 85 C 1% of a half period is 15.6 ns against about 40 ns
+       of comparator delay; random offset about 11 mV.
+     - misses comparator_delay at a crossing
+     - Not fixed. The attempt with the corner-following ramp bench measured
+       1.51% there and 14 to 15 mV offset sigma, with drift of 1.2 and 2.2 mV
+       sigma from -40 to 85 C (doc/notes/comparator-rework.md).
+     - comparator_delay row; the crossing runs are pending.
+   * - D6
+     - stability.sp fed 64 nA at 300 K at every corner and chose va and vb by
+       supply.
+     - weakens the stability evidence
+     - The bench runs the real core first, copies its unit current into the
+       stand-ins and takes va and vb from a real clamp_ref, then runs .ac. It
+       also prints each buffer's settling after a mux edge.
+     - stability row at every corner.

@@ -1,5 +1,7 @@
 # ota_buffer_n offset against the supply
 
+The cascoded buffer described here is not in the design. In hp_analog it made ctrl toggle every 20 to 40 ns after comp_en, so the oscillator never ran: the supply testbench at tt measured periods of 21 to 32 ns, and the conversion testbench did not finish in 30 minutes (sign-off run of .ci/run in a clean clone, 2026-12-23). With the release 0.1 buffer and every other change of this note's run kept, the supply testbench gives 0.42% at tt (`signoff sim signoff/habitat_probe.toml supply --corner tt`). The cause of the chatter was not found. The buffer's stability testbench, which opens no loop through the comparator, showed 55.7 deg at worst, so the next step is a transient of the buffer driving the reference mux at a chg edge.
+
 In release 0.1 only xin_p's drain followed vdd (it sits on the load diode at about vdd − 0.7 V, while xin_n drains into the output at va), so the offset of ota_buffer_n moved by 2.7 mV over 1.62 to 1.98 V. We added lvt cascodes (W = 8 um, L = 1 um) over both halves of the pair.
 
 A fixed cascode gate cannot serve the whole range of va. At ff_hot, 85 C the input sits at 0.6 V and the cascode on the output side needs its source below va, while at ss_cold, -40 C it sits at 0.94 V and the pair needs its drains above 0.6 V. The gate (casc) is therefore taken from the tail. A replica nfet_01v8 (W = 0.5 um, L = 3 um) runs diode-connected from casc to the tail on about I_PTAT, copied from the mirror by a quarter-size load. Its regular threshold and higher density give it about 0.18 V more V_GS than the lvt cascodes, and that is the V_DS the pair keeps at every corner. The replica current returns through the tail, so the buffer draws no more current than before (8 I_PTAT, 0.63 uA at tt, 27 C). In power-down casc is pulled to vss with the other bias gates.

@@ -32,7 +32,7 @@ Before (release 0.1 cells):
 | ss_cold | +2.30 | +1.12 | +0.34 | 0 | -0.21 | -0.34 | -0.30 | -0.17 | 0 | +0.19 |
 | ff_hot | +1.61 | +0.76 | +0.23 | 0 | -0.14 | -0.22 | -0.21 | -0.13 | 0 | +0.28 |
 
-After (new clamp pair and cascoded ota_buffer_n, with ptat_core as it stands now):
+After (new clamp pair and cascoded ota_buffer_n, with ptat_core as it stands now). The cascoded ota_buffer_n was later taken out again (doc/notes/buffer-supply.md), so these figures hold the uncascoded buffer's offset drift only approximately and must be rerun:
 
 | Corner | -40 | -25 | -10 | 0 | 10 | 27 | 40 | 55 | 70 | 85 C |
 |---|---|---|---|---|---|---|---|---|---|---|
