@@ -22,31 +22,31 @@ and the logic counts a 32 MHz clock over NP = 8 periods.
 
 Changes from the FD-SOI original, and why:
 
-- The back-gate clamp pair has no bulk equivalent. It becomes a pfet_01v8 (L = 0.35 um) and pfet_01v8_lvt (L = 1 um) pair, each n-well on its own source, with the pfet_01v8 at 20 times the lvt's W/L to lower va at ss_cold.
+- The back-gate clamp pair has no bulk equivalent. It becomes a pfet_01v8 (W/L 5.1/0.35 um) and pfet_01v8_lvt (W/L 4/4 um) pair, each n-well on its own source. The ratio of 14.6 keeps va under 0.95 V at ss_cold, and the pfet_01v8's depth of inversion bends V_A − V_B against the curvature of V_X.
 - The comparator is no longer PMOS-input only. No single input pair covers vb at ff_hot (0.25 V) and va at ss_cold (0.95 V) from 1.62 V, so a pfet_01v8_lvt pair and an nfet_01v8_lvt pair work side by side.
 - The code register and the wake latch are low-leakage transistor latches on VDD, and the logic sits behind a header, because standard-cell flops alone would leak about 57 nA at ff_hot.
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-23. Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the logic through d_cosim); no layout is drawn yet. The verdict of that run was SIGNOFF OPEN: 7 of 18 rows met, and every other row stands in signoff/pending.
+The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-23 (wall time 928 s on 8 cores). Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the logic through d_cosim); no layout is drawn yet. The verdict of that run was SIGNOFF FAIL only because wake_up, now met, still stood in signoff/pending; with that row removed the verdict is SIGNOFF OPEN, with 8 of 18 rows met and every other row in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.82 LSB | tt, 85 C | met |
-| conversion_every_corner: the same at every corner | 2 LSB | 0.42 LSB | ss_cold | met |
-| wake_up: power_up to a period settled within 0.1% | 25 us | 64.5 us | tt | missed (26.3 to 64.5 us) |
-| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 8.82 uA | tt | met |
-| comparator_delay: share of the half period | 1% | 0.98% | ss_cold | met |
-| power_down_current: whole IP at 85 C | 20 nA | 1.81 nA | ff_hot | met |
-| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 1.46% | ss_cold | missed (schematic; the row asks for the extracted core) |
-| stability: phase margin of each buffer with its real load | 45 deg | 66.2 deg | ss_cold | met |
-| start_up: zero-current state and supply ramp to 90% current | 10 us | 8.0 us | tt | met |
+| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.67 LSB | tt, -40 C | met |
+| conversion_every_corner: the same at every corner | 2 LSB | 0.68 LSB | ss_cold | met |
+| wake_up: power_up to a period settled within 0.1% | 25 us | 24.7 us | ff_hot | met (19.3 us tt, 20.6 us ss_cold) |
+| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 9.28 uA | tt | met |
+| comparator_delay: share of the half period | 1% | 0.96% | ff_hot | met |
+| power_down_current: whole IP at 85 C | 20 nA | 1.85 nA | ff_hot | met |
+| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 0.64% | ss_cold | missed (0.42% tt, 0.49% ff_hot; schematic, the row asks for the extracted core) |
+| stability: phase margin of each buffer with its real load | 45 deg | 64.6 deg | ss_cold | met |
+| start_up: zero-current state and supply ramp to 90% current | 10 us | 6.5 us | ss_cold | met |
 | inaccuracy_two_point, resolution, count_cold, model_agreement | | | | the model is not built yet |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | | | not built yet |
-| energy_per_conversion (stretch) | 1 nJ | 2.26 nJ | ff_hot | missed |
+| energy_per_conversion (stretch) | 1 nJ | 2.39 nJ | ff_hot | missed |
 | inaccuracy_one_point (stretch) | 3 C | | | the model is not built yet |
 
-The codes of that run were 2327, 1637 and 1229 at -40, 27 and 85 C at tt, 1647 at ss_cold (-40 C) and 1660 at ff_hot (85 C), with oscillator periods of 9.09, 6.39, 4.80, 6.44 and 6.48 us.
+Two changes of the switched-capacitor core carry most of this: the bias copies of every other block now hang on a low-pass from the core's own mirror gate (doc/notes/fref-pull.md), and a dummy on the c_ref side of the phi1 switch takes back its channel charge (doc/notes/supply-sensitivity.md). I_PTAT rose by 4 to 7%, so C_OSC moved from 15 to 16 units.
 
 ## Ports and supplies
 
@@ -74,6 +74,8 @@ make conversion    # builds the logic for d_cosim, runs one conversion at tt and
 make test          # the whole check: own tests, the RTL testbench, then signoff run on every configuration
 ```
 
+`make transfer` runs hp_analog alone from -40 to 85 C in 5 C steps at every corner and prints the residual of a two-point trim at 0 and 70 C, split into the core (V_X), the buffered clamps (V_A − V_B), the comparator (overshoot beyond the references) and the rest. `make mismatch` runs ten fixed-seed samples at -40, 0 and 70 C at every corner and prints each sample's residual at -40 C and its runts on ctrl (pulses under 100 ns). Both use every core unless CORES is set, and take tens of minutes, so neither is part of `make test`.
+
 `make conversion` runs the conversion testbench once at the typical corner and 27 C, and prints the code, the overflow bit and every figure of the run (about 8 minutes). `make test` ends with one line of counts. CI (`.ci/run`) installs what it uses and calls `make test`.
 
 The specification is judged by `signoff`, the project's sign-off command, against signoff/habitat_probe.limits.toml (a copy of the locked limits). Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the verdict is SIGNOFF OPEN, and each pending row is still run and printed.
@@ -86,7 +88,7 @@ The specification is judged by `signoff`, the project's sign-off command, agains
 | ngspice 45 with XSPICE and d_cosim | every bench; the logic runs inside it through d_cosim |
 | Verilator 5 | compiles the logic for d_cosim (through ngspice's vlnggen script) |
 | Icarus Verilog | the RTL testbench tests/rtl/hp_logic_tb.sv |
-| Tcl 8.6 with tcllib | the conversion measurements, their tests and the test driver |
+| Tcl 8.6 with tcltest | the conversion and transfer measurements, their tests and the test driver |
 | g++, make | the d_cosim library and the build |
 | SKY130 PDK (sky130A) under $PDK_ROOT | sky130_fd_pr devices and sky130_fd_sc_hd cells |
 
@@ -96,7 +98,7 @@ The specification is judged by `signoff`, the project's sign-off command, agains
 |---|---|---|
 | WAKE | power_up, startup, set_tri | 32 cycles (1 us) |
 | SETTLE | power_up, set_tri, comp_en from cycle 320; set_tri drops two cycles after comp_en | cycle 800 (25 us) after WAKE began |
-| MEASURE | power_up, comp_en; the sample counter runs from the first falling ctrl edge to the eighth after it | 8 periods counted, or saturation, or a watchdog of 5120 cycles (code 4095, overflow 1) |
+| MEASURE | power_up, comp_en; the sample counter runs from the first falling ctrl edge to the eighth after it; ctrl takes a new level only after three equal samples, so no pulse shorter than two cycles counts | 8 periods counted, or saturation, or a watchdog of 5120 cycles (code 4095, overflow 1) |
 | STORE | store for one cycle | then DONE |
 | DONE | done | the wake latch clears, vdd_sw falls, idle rises |
 
@@ -104,7 +106,7 @@ The watchdog allows 4095 counts plus one full period from MEASURE entry, because
 
 ## Operating point
 
-These figures are from schematic runs. The clamp and bias figures come from the bias testbench (`signoff sim signoff/habitat_probe.toml bias --corner C --at temp=-40,0,27,85`), written up in doc/notes/code-window.md. The headroom figures come from the conversion testbench in the sign-off run of the Results table, read at the top (va) and bottom (vb) crossings of the counted periods.
+These figures are schematic runs of release 0.1 (the bias testbench, doc/notes/code-window.md, and the conversion testbench of that release), made before the core's output filter, its c_ref dummy and the new clamp pair. They move I_PTAT up by 4 to 7% and reshape V_A − V_B (doc/notes/supply-sensitivity.md, doc/notes/transfer-curvature.md), and will be replaced from the transfer runs.
 
 | Corner | I_PTAT at 27 C | V_A − V_B at -40 / 27 / 85 C | c0 | c1 |
 |---|---|---|---|---|
@@ -128,12 +130,13 @@ Each comparator pair is meant to decide one crossing only: the NMOS pair the va 
 
 The whole sensor is on transistors, with the logic running in ngspice through d_cosim, and it converts at every corner. Rows not yet met, and parts of the specification not built yet, stand in signoff/pending with their figures and reasons. The main open points are these:
 
-- wake_up: after the bias settles, the period still moves by 0.15 to 0.3%, and at ff_hot it locks to 13 reference cycles (6.500 us). The switched-capacitor clock pulls the oscillator toward whole numbers of f_REF cycles, which would also put flat steps into the transfer curve. The coupling path is not found yet.
-- supply_sensitivity: the period rises by 1.1 to 1.5% from 1.62 to 1.98 V, against 0.2% (doc/notes/supply-sensitivity.md).
-- The comparator's random offset was about 11 mV (one sigma, ten fixed-seed samples at tt of the comparator ramp bench, run outside CI on the comparator before its tails moved onto local diodes) because its preamplifier gain is close to 1. It has not been rerun. The two crossings use different pairs, so the offsets add to V_A − V_B and must be carried into the model's random inaccuracy.
+- supply_sensitivity: 0.42 to 0.64% against 0.2%. The core's share is removed. ota_buffer_n's offset still follows the supply, and its cascoded pair, which fixed that in the block bench, made the oscillator chatter in hp_analog (doc/notes/buffer-supply.md).
+- The comparator is as in release 0.1. A hold of chg after each decision gave one clean edge a crossing but leaked 20.8 nA asleep, and the delay at ss, 1.62 V, 85 C is about 1.5% of the half period (doc/notes/comparator-rework.md). The logic already ignores any ctrl pulse shorter than two sample cycles.
+- The transfer: the clamp pair was resized so that its curvature cancels V_X's. The clamp sweep predicted at most 0.34 C of two-point residual without the comparator, with the cascoded buffer (doc/notes/transfer-curvature.md). `make transfer` and `make mismatch` exist but have not been run over the whole range yet. In two mismatch samples at tt, 27 C, one oscillator chattered (runts on ctrl).
+- Single periods still scatter by about 0.08% at tt in the pull bench, against 0.03%, and at a 4 ns step with default reltol ngspice adds up to 0.17% of its own (doc/notes/fref-pull.md).
 - The model, the logic's reset bench and the OpenROAD flow, the layout of osc_core and the planted faults that come with them are not built yet.
 
-The design notes in doc/notes/ record each failure met so far with its cause and fix, and doc/design_review.rst keeps the review of the plan.
+The design notes in doc/notes/ record each failure met so far with its cause and fix, and doc/design_review.rst keeps the review of the plan and of release 0.1.
 
 ## Layout of the repository
 
