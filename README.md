@@ -28,7 +28,7 @@ Changes from the FD-SOI original, and why:
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-23 (wall time 928 s on 8 cores). Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the logic through d_cosim); no layout is drawn yet. The verdict of that run was SIGNOFF FAIL only because wake_up, now met, still stood in signoff/pending; with that row removed the verdict is SIGNOFF OPEN, with 8 of 18 rows met and every other row in signoff/pending.
+The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-23 (wall time 594 s on 8 cores). Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the logic through d_cosim); no layout is drawn yet. The verdict of that run was SIGNOFF OPEN: 8 of 18 rows met, and every other row stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
