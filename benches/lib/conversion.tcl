@@ -6,7 +6,7 @@ namespace eval conversion {
     variable periods_counted 8     ;# NP
     variable sample_clock 32e6     ;# Hz
     variable settle_cycles 800     ;# WAKE start to MEASURE entry
-    variable sync_cycles 3         ;# ctrl synchroniser and edge detector latency
+    variable sync_cycles 6         ;# ctrl synchroniser, runt filter and edge detector latency
     variable settle_tolerance 1e-3 ;# single period against the mean of the counted ones
     variable levels {va vb comparator_tail_n comparator_tail_p buffer_n_tail buffer_p_tail}
 }
