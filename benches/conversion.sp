@@ -7,8 +7,8 @@ habitat-probe conversion from the sample edge to idle
 .tran 2n 120u 0 4n
 
 .control
-save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.chg) v(xip.xana.xcore.vtri)
-+ v(xip.xana.xcore.vref) i(vip) v(vdd_ip) v(xip.xana.va) v(xip.xana.vb)
+save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.chg) v(xip.xana.vtri)
++ v(xip.xana.vref) i(vip) v(vdd_ip) v(xip.xana.va) v(xip.xana.vb)
 + v(xip.xana.xcore.xcmp.tail_n) v(xip.xana.xcore.xcmp.tail_p) v(xip.xana.xbufa.tail) v(xip.xana.xbufb.tail)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 run
@@ -18,8 +18,8 @@ run
 let power_up = v(xip.power_up)
 let ctrl = v(xip.ctrl)
 let chg = v(xip.xana.chg)
-let vtri = v(xip.xana.xcore.vtri)
-let vref = v(xip.xana.xcore.vref)
+let vtri = v(xip.xana.vtri)
+let vref = v(xip.xana.vref)
 let supply_current = -i(vip)
 let va = v(xip.xana.va)
 let vb = v(xip.xana.vb)

@@ -1,5 +1,6 @@
 stability: phase margin of ota_buffer_n and ota_buffer_p with their real loads, biased at the corner's own I_PTAT
 .include $ROOT/circuits/osc_core.spice
+.include $ROOT/circuits/osc_core_wires.spice
 
 * The buffers close their unity-gain loop inside the cell, so the loop gain is taken from the
 * closed-loop response as T = H/(1-H), which is exact for unity feedback.
@@ -26,7 +27,9 @@ xcen cmp_src 0 0 vdd_bench vdd_bench comp_en sky130_fd_sc_hd__buf_1
 
 xnoc vdd_sw 0 hi clk_ref phi1 phi1_b phi2 phi2_b noc
 xcore vdd vdd_sw 0 hi lo startup comp_en set_tri phi1 phi1_b phi2 phi2_b
-+ va_buf vb_buf vbp vbpc vbn vbnc chg osc_core
++ va_buf vb_buf vbp vbpc vbn vbnc chg c_ref c_f vtri vref osc_core
+xcore_wires vdd vdd_sw 0 hi lo startup comp_en set_tri phi1 phi1_b phi2 phi2_b
++ va_buf vb_buf vbp vbpc vbn vbnc chg c_ref c_f vtri vref osc_core_wires
 xclamp vdd 0 hi lo vbp vbpc va vb clamp_ref
 xbufa vdd 0 hi lo vbn va va_buf ota_buffer_n
 xbufb vdd 0 hi lo vbp vb vb_buf ota_buffer_p

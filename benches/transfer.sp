@@ -9,19 +9,19 @@ habitat-probe analog path alone: settled periods and the terms of the transfer
 .tran 2n 160u 0 4n
 
 .control
-save v(power_up) v(ctrl) v(xana.chg) v(xana.xcore.vtri) v(xana.xcore.vref)
-+ v(xana.va_buf) v(xana.vb_buf) v(xana.xcore.c_f)
+save v(power_up) v(ctrl) v(xana.chg) v(xana.vtri) v(xana.vref)
++ v(xana.va_buf) v(xana.vb_buf) v(xana.c_f)
 run
 
 * TABLE FOR THE POST SCRIPT
 let power_up = v(power_up)
 let ctrl = v(ctrl)
 let chg = v(xana.chg)
-let vtri = v(xana.xcore.vtri)
-let vref = v(xana.xcore.vref)
+let vtri = v(xana.vtri)
+let vref = v(xana.vref)
 let va_buf = v(xana.va_buf)
 let vb_buf = v(xana.vb_buf)
-let vx = v(xana.xcore.c_f)
+let vx = v(xana.c_f)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -1,4 +1,5 @@
 .include $ROOT/circuits/osc_core.spice
+.include $ROOT/circuits/osc_core_wires.spice
 
 .subckt hp_analog vdd vdd_sw vss clk_ref power_up startup set_tri comp_en ctrl
 
@@ -13,7 +14,9 @@ xnoc vdd_sw vss pu clk_ref phi1 phi1_b phi2 phi2_b noc
 
 * OSCILLATOR CORE
 xcore vdd vdd_sw vss pu pu_b startup comp_en set_tri phi1 phi1_b phi2 phi2_b
-+ va_buf vb_buf vbp vbpc vbn vbnc chg osc_core
++ va_buf vb_buf vbp vbpc vbn vbnc chg c_ref c_f vtri vref osc_core
+xcore_wires vdd vdd_sw vss pu pu_b startup comp_en set_tri phi1 phi1_b phi2 phi2_b
++ va_buf vb_buf vbp vbpc vbn vbnc chg c_ref c_f vtri vref osc_core_wires
 
 * CLAMPS AND BUFFERS
 xclamp vdd vss pu pu_b vbp vbpc va vb clamp_ref

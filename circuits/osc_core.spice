@@ -1,5 +1,5 @@
 .subckt osc_core vdd vdd_sw vss pu pu_b startup comp_en set_tri phi1 phi1_b phi2 phi2_b
-+ va_buf vb_buf vbp vbpc vbn vbnc chg
++ va_buf vb_buf vbp vbpc vbn vbnc chg c_ref c_f vtri vref
 
 * PTAT REFERENCE
 xptat vdd vss pu pu_b startup phi1 phi1_b phi2 phi2_b c_ref c_f vbp vbpc vbn vbnc ptat_core
@@ -9,10 +9,4 @@ xcaps c_ref vtri c_f vss cap_array
 xint vdd vss pu pu_b vbp vbpc vbn chg set_tri va_buf vb_buf vtri vref integrator
 xcmp vdd vdd_sw vss pu pu_b comp_en vbn vbp vref vtri chg comparator
 
-* WIRE ESTIMATES
-cw_vtri vtri vss 15f        $ C_OSC top plate to integrator and comparator
-cw_vref vref vss 10f        $ reference mux to comparator
-cw_chg chg vss 10f          $ comparator output across the integrator switches
-cw_cref c_ref vss 10f       $ switched plate run to the core
-cw_cf c_f vss 10f
 .ends osc_core

@@ -31,7 +31,7 @@ cctrl ctrl 0 10f
 .tran 1n 112u 0 1n
 
 .control
-save v(ctrl) v(xana.vbp) v(xana.vbn) v(xana.xcore.c_f) i(vip)
+save v(ctrl) v(xana.vbp) v(xana.vbn) v(xana.c_f) i(vip)
 run
 
 * FALLING CTRL EDGES
@@ -101,7 +101,7 @@ echo "settle_us = $&settle_us"
 * BIAS OVER 20 REFERENCE CYCLES
 let t_end = edges[n-1]
 let t_avg = t_end - 10e-6
-meas tran vx_avg avg v(xana.xcore.c_f) from=$&t_avg to=$&t_end
+meas tran vx_avg avg v(xana.c_f) from=$&t_avg to=$&t_end
 meas tran idd avg i(vip) from=$&t_avg to=$&t_end
 
 * RIPPLE
