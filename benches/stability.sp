@@ -31,7 +31,7 @@ xcore vdd vdd_sw 0 hi lo startup comp_en set_tri phi1 phi1_b phi2 phi2_b
 xcore_wires vdd vdd_sw 0 hi lo startup comp_en set_tri phi1 phi1_b phi2 phi2_b
 + va_buf vb_buf vbp vbpc vbn vbnc chg c_ref c_f vtri vref osc_core_wires
 xclamp vdd 0 hi lo vbp vbpc va vb clamp_ref
-xbufa vdd 0 hi lo vbn va va_buf ota_buffer_n
+xbufa vdd 0 hi lo vbn vbnc va va_buf ota_buffer_n
 xbufb vdd 0 hi lo vbp vb vb_buf ota_buffer_p
 
 cw_va va 0 10f
@@ -52,6 +52,9 @@ vpunit pu_d 0 0.8
 * Diode-connected unit devices as in ptat_core. The currents are set from the unit copy before .ac.
 ibias_n vdd vbn_s dc 80n
 xbias_n vbn_s vbn_s 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+ibias_nc vdd vbnc_s dc 80n
+xbias_nc vbnc_s vbnc_s vbnc_mid 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbias_ncb vbnc_mid vbnc_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 ibias_p vbp_s 0 dc 80n
 xbias_p vbp_mid vbp_s vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xbias_pc vbp_s vbpc_s vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -65,7 +68,7 @@ cw_vbs vb_s 0 10f
 
 * CASE N: ota_buffer_n drives the mux (chg high) into the comparator
 vac_n in_n va_s dc 0 ac 1
-xbuf_an vdd 0 hi lo vbn_s in_n vabuf_n ota_buffer_n
+xbuf_an vdd 0 hi lo vbn_s vbnc_s in_n vabuf_n ota_buffer_n
 xbuf_bn vdd 0 hi lo vbp_s vb_s vbbuf_n ota_buffer_p
 xint_n vdd 0 hi lo vbp_s vbpc_s vbn_s hi lo vabuf_n vbbuf_n vtri_n vref_n integrator
 xcmp_n vdd vdd 0 hi lo hi vbn_s vbp_s vref_n vtri_n chg_n comparator
@@ -76,7 +79,7 @@ cw_rn vref_n 0 10f
 
 * CASE P: ota_buffer_p drives the mux (chg low) into the comparator
 vac_p in_p vb_s dc 0 ac 1
-xbuf_ap vdd 0 hi lo vbn_s va_s vabuf_p ota_buffer_n
+xbuf_ap vdd 0 hi lo vbn_s vbnc_s va_s vabuf_p ota_buffer_n
 xbuf_bp vdd 0 hi lo vbp_s in_p vbbuf_p ota_buffer_p
 xint_p vdd 0 hi lo vbp_s vbpc_s vbn_s lo lo vabuf_p vbbuf_p vtri_p vref_p integrator
 xcmp_p vdd vdd 0 hi lo hi vbn_s vbp_s vref_p vtri_p chg_p comparator
@@ -87,7 +90,7 @@ cw_rp vref_p 0 10f
 
 * CASE PRE-CHARGE: ota_buffer_p also drives C_OSC through the pre-charge switch
 vac_c in_c vb_s dc 0 ac 1
-xbuf_ac vdd 0 hi lo vbn_s va_s vabuf_c ota_buffer_n
+xbuf_ac vdd 0 hi lo vbn_s vbnc_s va_s vabuf_c ota_buffer_n
 xbuf_bc vdd 0 hi lo vbp_s in_c vbbuf_c ota_buffer_p
 xint_c vdd 0 hi lo vbp_s vbpc_s vbn_s lo hi vabuf_c vbbuf_c vtri_c vref_c integrator
 xcmp_c vdd vdd 0 hi lo hi vbn_s vbp_s vref_c vtri_c chg_c comparator
@@ -180,6 +183,7 @@ end
 
 * STAND-IN AT THE CORE CURRENT
 alter ibias_n dc = $current
+alter ibias_nc dc = $current
 alter ibias_p dc = $current
 alter ibias_c dc = $current
 op

@@ -20,7 +20,7 @@ xcore_wires vdd vdd_sw vss pu pu_b startup comp_en set_tri phi1 phi1_b phi2 phi2
 
 * CLAMPS AND BUFFERS
 xclamp vdd vss pu pu_b vbp vbpc va vb clamp_ref
-xbufa vdd vss pu pu_b vbn va va_buf ota_buffer_n
+xbufa vdd vss pu pu_b vbn vbnc va va_buf ota_buffer_n
 xbufb vdd vss pu pu_b vbp vb vb_buf ota_buffer_p
 
 * CTRL DRIVER

@@ -17,6 +17,9 @@ Rpub pu_b_src pu_b 1k
 * ptat_core is switched-capacitor, so the bench copies I_PTAT (64 nA at 300 K) into diode-connected unit devices
 Bbias_n vdd vbn I={64n*(temper+273.15)/300}
 Xbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Bbias_nc vdd vbnc I={64n*(temper+273.15)/300}
+Xbias_nc vbnc vbnc vbnc_mid 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbias_ncb vbnc_mid vbnc_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Bbias_p vbp 0 I={64n*(temper+273.15)/300}
 Xbias_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Cbias_p vbp 0 1.2p
@@ -31,7 +34,7 @@ Cva va 0 10f
 Cvb vb 0 10f
 
 * DEVICES UNDER TEST, loaded by the reference mux, comparator input and wire
-Xbuf_a vdd_a 0 pu pu_b vbn va va_buf ota_buffer_n
+Xbuf_a vdd_a 0 pu pu_b vbn vbnc va va_buf ota_buffer_n
 Xbuf_b vdd_b 0 pu pu_b vbp vb vb_buf ota_buffer_p
 Cload_a va_buf 0 50f
 Cload_b vb_buf 0 50f

@@ -21,7 +21,7 @@ xnoc vdd_sw 0 pu clk_ref phi1 phi1_b phi2 phi2_b noc
 xcap c_ref c_osc c_f 0 cap_array
 xcore vdd_core 0 pu pu_b startup phi1 phi1_b phi2 phi2_b c_ref c_f vbp vbpc vbn vbnc ptat_core
 xclamp vdd_clamp 0 pu pu_b vbp vbpc va vb clamp_ref
-xbufa vdd_bufa 0 pu pu_b vbn va va_buf ota_buffer_n
+xbufa vdd_bufa 0 pu pu_b vbn vbnc va va_buf ota_buffer_n
 xbufb vdd_bufb 0 pu pu_b vbp vb vb_buf ota_buffer_p
 
 * LOADS

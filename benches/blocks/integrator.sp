@@ -16,6 +16,9 @@ Rpub pu_b_src pu_b 1k
 Bbias_n vdd vbn_in I={64n*(temper+273.15)/300}
 Vbias_n vbn_in vbn 0
 Xbias_n vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Bbias_nc vdd vbnc I={64n*(temper+273.15)/300}
+Xbias_nc vbnc vbnc vbnc_mid 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbias_ncb vbnc_mid vbnc_mid 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Bbias_p vbp 0 I={64n*(temper+273.15)/300}
 Xbias_p vbp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xbias_pc vbp vbpc vbp_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -28,7 +31,7 @@ Cbias_n vbn 0 1.2p
 * CLAMP LEVELS AND BUFFERS
 Va va 0 {va_level}
 Vb vb 0 {vb_level}
-Xbuf_a vdd 0 pu pu_b vbn va va_buf ota_buffer_n
+Xbuf_a vdd 0 pu pu_b vbn vbnc va va_buf ota_buffer_n
 Xbuf_b vdd 0 pu pu_b vbp vb vb_buf ota_buffer_p
 Cw_a va_buf 0 20f
 Cw_b vb_buf 0 20f
