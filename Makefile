@@ -2,7 +2,7 @@ RTL      := rtl/hp_counters.sv rtl/hp_fsm.sv rtl/hp_logic.sv rtl/hp_cosim.sv
 COSIM_SO := build/cosim/hp_cosim.so
 CORES    ?= $(shell nproc)
 
-.PHONY: all cosim logic-test tcl-test conversion transfer mismatch test clean
+.PHONY: all cosim logic-test tcl-test conversion transfer mismatch test layout clean
 
 all: cosim
 
@@ -43,6 +43,15 @@ mismatch:
 # signoff/; only SIGNOFF PASS is signed off
 test: cosim
 	tclsh tests/run.tcl
+
+# osc_core and its four cells as GDS in build/layout, then the wire loads of the
+# osc_core level. Magic's batch mode hides Tcl errors, so both scripts exit 1 on one.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	mkdir -p build
+	$(MAGIC) layout/osc_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	$(MAGIC) layout/wires.tcl < /dev/null >> build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 
 clean:
 	rm -rf build

@@ -148,10 +148,13 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - c_ref-side dummy on XS1 (L = 0.43 um) and sink copies from a cascoded
        unit copy; I_PTAT moves under 0.035% over 1.62 to 1.98 V at every
        corner (doc/notes/supply-sensitivity.md). The supply bench reads 0.42%
-       at tt. A cascoded ota_buffer_n pair cut its offset change from 2.7 to
-       0.26 mV but made the oscillator chatter in hp_analog, so it is not in
-       the design (doc/notes/buffer-supply.md).
-     - supply_sensitivity row, on the schematic until the core is drawn.
+       at tt. ota_buffer_n's xin_p drain now sits under an lvt cascode with
+       its gate on vbnc, so it no longer follows vdd; the supply bench reads
+       0.093, 0.162 and 0.085% at tt, ss_cold and ff_hot on the schematic.
+       Cascoding both halves of the pair had made the oscillator chatter and
+       was dropped (doc/notes/buffer-supply.md).
+     - supply_sensitivity row, run on the drawn cells once their layout keys
+       are set.
    * - D5
      - At ss, 1.62 V, 85 C 1% of a half period is 15.6 ns against about 40 ns
        of comparator delay; random offset about 11 mV.

@@ -1,0 +1,2 @@
+.subckt cellb gnd m n
+.ends cellb

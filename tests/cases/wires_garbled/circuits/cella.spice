@@ -1,0 +1,2 @@
+.subckt cella gnd p q
+.ends cella
