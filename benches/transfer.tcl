@@ -22,7 +22,11 @@ proc transfer_run::collect {folder} {
             || ![regexp -line {seed=(\d+)} $text -> seed]} {
             error "transfer: cannot read corner, temperature and seed from $deck"
         }
-        set log [file join [file dirname $deck] run.log]
+        # The post script prints the figures, so they are in post.log beside the deck.
+        set log [file join [file dirname $deck] post.log]
+        if {![file exists $log]} {
+            error "transfer: $deck has no post.log"
+        }
         set figures {}
         foreach line [split [read [set channel [open $log]]][close $channel] \n] {
             if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {

@@ -150,6 +150,17 @@ test runs-2 {a garbled figure fails} -body {
     transfer_run::collect [file join $cases transfer_garbled]
 } -returnCodes error -match glob -result {*has no figure vx_mv*}
 
+test runs-4 {a run without the post script's figures fails} -setup {
+    set folder [makeDirectory no_post]
+    file mkdir [file join $folder spec transfer tt_temp_0]
+    file copy [file join $cases transfer_runs spec transfer tt_temp_0 run.sp] \
+        [file join $folder spec transfer tt_temp_0 run.sp]
+} -body {
+    transfer_run::collect $folder
+} -cleanup {
+    removeDirectory no_post
+} -returnCodes error -match glob -result {*has no post.log*}
+
 test runs-3 {a folder without runs fails} -body {
     transfer_run::collect [makeDirectory empty_runs]
 } -returnCodes error -match glob -result {*no runs*}
