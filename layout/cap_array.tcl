@@ -36,7 +36,7 @@ namespace eval cap_array {
 
     # Pitch and position of unit (0, 0), taken at the centre of its metal3 plate
     variable pitch_x 8.5
-    variable pitch_y 7.5
+    variable pitch_y 9.0  ;# room for a vss bar on each side of a track
     variable x0 7.5
     variable y0 9.0
     variable width [expr {$x0 + ($columns - 1) * $pitch_x + 7.0}]
@@ -46,6 +46,7 @@ namespace eval cap_array {
     variable plate_dx -0.73
     variable plate_half 2.305
     variable strip_x1 2.93
+    variable balance_length 22.3  ;# um of c_ref trunk over vss metal3
 
     proc rect {layer x1 y1 x2 y2} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -110,10 +111,12 @@ namespace eval cap_array {
         variable height
         variable plate_half
         variable strip_x1
+        variable pitch_x
+        variable pitch_y
+        variable balance_length
 
         # BOTTOM PLATE
-        # One metal3 band a row, joined by a spine at each side. The gaps between rows
-        # stay free of metal3, so the top plate tracks see little capacitance to vss.
+        # One metal3 band a row, joined by a spine at each side
         set left [expr {[unit_x 0] - 3.43}]
         set right [expr {[unit_x [expr {$columns - 1}]] + 3.43}]
         for {set row 0} {$row < $rows} {incr row} {
@@ -175,6 +178,31 @@ namespace eval cap_array {
             }
         }
 
+        # SHIELDS
+        # A vss bar lies between each track and every plate along it that is not on the
+        # track's net, and each unit's bottom contact strip reaches out to the bars.
+        set shield_inner [expr {$plate_half + 0.4}]
+        set shield_outer [expr {$pitch_y / 2.0 - $track_half - 0.3}]
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [unit_y $row]
+            for {set column 0} {$column < $columns} {incr column} {
+                set x [unit_x $column]
+                set bottom [expr {$row > 0 ? $y - $shield_outer : $y - 2.64}]
+                set top [expr {$row < $rows - 1 ? $y + $shield_outer : $y + 2.64}]
+                rect m4 [expr {$x + $strip_x1}] $bottom [expr {$x + $strip_x1 + 0.48}] $top
+                set kind [kind $column $row]
+                if {$kind eq "D"} continue
+                set first [expr {$column > 0 ? $x - $pitch_x + $strip_x1 : $x - 4.4}]
+                set last [expr {$x + $strip_x1 + 0.48}]
+                if {$row > 0 && $kind ne [lindex $track_net [expr {$row - 1}]]} {
+                    rect m4 $first [expr {$y - $shield_outer}] $last [expr {$y - $shield_inner}]
+                }
+                if {$row < $rows - 1 && $kind ne [lindex $track_net $row]} {
+                    rect m4 $first [expr {$y + $shield_inner}] $last [expr {$y + $shield_outer}]
+                }
+            }
+        }
+
         # c_ref leaves on a trunk at the left side, c_osc on one at the right
         set trunk_ref {1.0 2.5}
         set trunk_osc [list [expr {$width - 2.5}] [expr {$width - 1.0}]]
@@ -191,9 +219,33 @@ namespace eval cap_array {
         rect m4 [lindex $trunk_ref 0] 1.5 [lindex $trunk_ref 1] [expr {[gap_y 4] + $track_half}]
         rect m4 [lindex $trunk_osc 0] 1.5 [lindex $trunk_osc 1] [expr {[gap_y 5] + $track_half}]
 
+        # C_F CROSSINGS
+        # Where the column 9 stripe of c_f crosses an outer c_osc track, c_osc dives to
+        # metal3 under a vss metal4 cover that joins the bars on both sides. Metal3 keeps
+        # 1.34 um from the MiM plates there, as capm.11 asks.
+        set cross_x [pad_x 9]
+        foreach gap {1 5} {
+            set y [gap_y $gap]
+            set first [expr {$cross_x - 3.6}]
+            set last [expr {$cross_x + 3.6}]
+            box values ${first}um [expr {$y - $track_half}]um ${last}um [expr {$y + $track_half}]um
+            erase m4
+            kit_via via3 [expr {$first - 0.5}] [expr {$y - 0.25}] $first [expr {$y + 0.25}]
+            kit_via via3 $last [expr {$y - 0.25}] [expr {$last + 0.5}] [expr {$y + 0.25}]
+            rect m3 [expr {$first - 0.5}] [expr {$y - 0.25}] [expr {$last + 0.5}] [expr {$y + 0.25}]
+            set cover [expr {$pitch_y / 2.0 - $shield_inner}]
+            rect m4 [expr {$first + 0.45}] [expr {$y - $cover}] [expr {$last - 0.45}] [expr {$y + $cover}]
+        }
+
+        # Metal3 on vss under part of the c_ref trunk sets the wiring balance. c_osc carries
+        # more track than c_ref, and its wiring to vss must stay at 16/12 of c_ref's.
+        set bottom [expr {[unit_y 0] - 2.7}]
+        rect m3 [lindex $trunk_ref 0] $bottom [expr {[unit_x 0] - 3.43}] [expr {$bottom + $balance_length}]
+
         # C_F SIDE COLUMNS ON METAL5
         # A metal5 stripe over the landing pads of each side column, the two stripes of
-        # a side bridged over rows 2 and 5
+        # a side bridged over rows 2 and 5. On the right the stripes stop short of the
+        # middle c_osc track, so c_f crosses c_osc only twice.
         foreach {first second} {0 1 9 10} {
             foreach column [list $first $second] {
                 set x [pad_x $column]
@@ -204,8 +256,15 @@ namespace eval cap_array {
                     kit_via via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
                     lappend rows_used $row
                 }
-                rect m5 [expr {$x - 0.8}] [expr {[unit_y [lindex $rows_used 0]] - 0.8}] \
-                    [expr {$x + 0.8}] [expr {[unit_y [lindex $rows_used end]] + 0.8}]
+                set spans [list $rows_used]
+                if {$first == 9} {
+                    set spans [list [lmap row $rows_used {if {$row > 3} continue; set row}] \
+                        [lmap row $rows_used {if {$row < 4} continue; set row}]]
+                }
+                foreach span $spans {
+                    rect m5 [expr {$x - 0.8}] [expr {[unit_y [lindex $span 0]] - 0.8}] \
+                        [expr {$x + 0.8}] [expr {[unit_y [lindex $span end]] + 0.8}]
+                }
             }
             foreach row {2 5} {
                 set y [unit_y $row]
