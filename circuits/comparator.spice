@@ -66,8 +66,8 @@ xnd_b_off nd_b pu_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 
 * GAIN STAGE
 xout_na po nd_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_pd po po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58            $ half width, x and po carry less gate, matched by out_pu and s2_p
-xout_pu x po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xout_pd po po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42            $ small, x and po carry less gate, matched by out_pu and s2_p
+xout_pu x po vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xout_nb x nd_b vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xclamp x po vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42           $ holds x within about 0.5 V under po, so it restarts close to the trip point
 * x is parked at vdd while disabled. Parked at vss, it let xclamp conduct from vdd
@@ -75,13 +75,25 @@ xclamp x po vdd vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 xx_off x en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SECOND STAGE
-xs2_p y x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ copy of out_pu, trips where x equals po
+xs2_p y x vdd_fold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42             $ copy of out_pu, trips where x equals po
 xs2_n y nd_a vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* y is held low while disabled, so the buffer below sees no floating gate and chg
+* starts high when comp_en rises. s2_p sits on the headed rail, because with x parked
+* at vdd its lvt leakage would otherwise run through xy_off.
+xy_off y en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* OUTPUT BUFFER
+* y slews on the s2 current alone. A single gate on it left chg 10 to 20 ns near mid-supply,
+* long enough for the reference mux to open both ways and the comparator to turn back.
+xbuf1_p yb y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              $ high threshold, catches the slow fall of y early
+xbuf1_n yb y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xbuf2_p yd yb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ hvt, it holds off vdd while asleep
+xbuf2_n yd yb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OUTPUT
 xchg_p1 chg en vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xchg_p2 chg y vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ minimum, y is slewed by the s2 current alone
-xchg_n1 chg y chg_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xchg_p2 chg yd vdd_sw vdd_sw sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xchg_n1 chg yd chg_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xchg_n2 chg_mid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends comparator

@@ -119,8 +119,9 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        0.28, 0.34 and 0.20 C at tt, ss_cold and ff_hot, without the
        comparator (doc/notes/transfer-curvature.md).
      - ``make transfer`` (hp_analog alone, -40 to 85 C in 5 C steps, residual
-       split into core, buffers, comparator and the rest) and ``make
-       mismatch``; neither has been run on the whole path yet.
+       split into core, buffers, comparator and the rest): at most +0.47,
+       +0.57 and +0.44 C at tt, ss_cold and ff_hot on the schematic
+       (doc/notes/transfer-record.md). ``make mismatch`` for the samples.
    * - D2
      - A mismatch sample at 0 C chattered at the bottom crossing, a 3 ns pulse
        then 10 ns back, before the final edge.
@@ -128,18 +129,26 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - hp_logic takes a new ctrl level only after three equal samples, so no
        pulse under two sample cycles can count. A hold of chg in the
        comparator was tried and not kept, because it leaked 20.8 nA asleep at
-       ff_hot (doc/notes/comparator-rework.md); the comparator fix is open.
+       ff_hot. Drawn, the comparator's slow chg edge left the reference mux
+       half on and chg turned back at every top crossing. y now drives chg
+       through two inverters, chg switches in 0.7 ns, and the extracted
+       conversions show no chg pulse under 100 ns
+       (doc/notes/comparator-rework.md).
      - tests/rtl testbench runts of 3 to 62 ns mid-phase and beside the
        edges, which the old edge detector fails; runts counted by the
-       transfer bench.
+       transfer bench; clean_edges row of signoff/osc_core.toml on the
+       extracted core.
    * - D3
      - Periods lock to 14 and 13 f_REF cycles at tt, 10 C and ff_hot, 85 C.
      - misses wake_up
      - Most of the lock was numerical (4 ns step, default reltol). The real
        part came from the V_X sawtooth on the core's vbp and vbn, so the
        copies now see a low-pass from the core's own mirror gate and a
-       separate vbn diode (doc/notes/fref-pull.md). Single periods still
-       scatter by 0.08% at tt against 0.03%.
+       separate vbn diode (doc/notes/fref-pull.md). Drawn, the array's
+       c_osc tracks coupled 8 fF to c_ref and to c_f, which put an f_REF
+       staircase on vtri and scattered single periods by 0.25%; vss shields
+       now separate them, and the extracted conversion at ff_hot, 85 C
+       scatters by 0.03% (doc/notes/osc-core-layout.md).
      - wake_up row; the pull bench (benches/blocks/pull.sp). The 1 C sweeps
        through whole-cycle points are not run yet.
    * - D4
@@ -161,8 +170,13 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - misses comparator_delay at a crossing
      - Not fixed. The attempt with the corner-following ramp bench measured
        1.51% there and 14 to 15 mV offset sigma, with drift of 1.2 and 2.2 mV
-       sigma from -40 to 85 C (doc/notes/comparator-rework.md).
-     - comparator_delay row; the crossing runs are pending.
+       sigma from -40 to 85 C. Drawn in two strips with an output buffer,
+       the extracted comparator reads 1.38 to 1.48% at the three corners,
+       because its fold and gain nodes run on about 1 uA against 8 to 17 fF
+       of wiring (doc/notes/comparator-rework.md).
+     - comparator_delay row (pending); transfer bench at the crossings,
+       1.17% at ss, 1.62 V, 85 C on the schematic
+       (doc/notes/crossings.md).
    * - D6
      - stability.sp fed 64 nA at 300 K at every corner and chose va and vb by
        supply.

@@ -32,9 +32,9 @@ namespace eval osc_core {
         pu_b    {ptat_core pu_b integrator pu_b comparator pu_b}
         c_ref   {ptat_core c_ref cap_array c_ref}
         c_f     {ptat_core c_f cap_array c_f}
-        vtri    {cap_array c_osc integrator c_osc comparator inn}
-        vref    {integrator vref comparator inp}
-        chg     {integrator chg comparator chg}
+        vtri    {cap_array c_osc integrator c_osc}
+        vref    {integrator vref}
+        chg     {integrator chg}
         vbp     {integrator vbp comparator vbp}
         vbn     {integrator vbn comparator vbn}
         vbpc    {integrator vbpc}
@@ -47,7 +47,14 @@ namespace eval osc_core {
         va_buf  {integrator va_buf}
         vb_buf  {integrator vb_buf}
         comp_en {comparator comp_en}
-        vdd_sw  {comparator vdd_sw}
+    }
+
+    # Comparator pins at its top edge, by osc_core net. They reach their bottom tracks
+    # on metal4 across the cell, which leaves metal4 free.
+    variable top_pins {
+        vtri    {comparator inn}
+        vref    {comparator inp}
+        chg     {comparator chg}
     }
 
     variable origin
@@ -62,6 +69,11 @@ namespace eval osc_core {
     proc via2 {x1 y1 x2 y2} {
         box values ${x1}um ${y1}um ${x2}um ${y2}um
         sky130::via2_draw
+    }
+
+    proc via3 {x1 y1 x2 y2} {
+        box values ${x1}um ${y1}um ${x2}um ${y2}um
+        sky130::via3_draw
     }
 
     proc um {value} {
@@ -114,6 +126,13 @@ namespace eval osc_core {
             error "$cell has no metal2 pin $name on its $edge edge"
         }
         lassign $found x1 y1 x2 y2
+
+        # Magic keeps some rail labels as a line on the pad's left edge, so a pin narrower
+        # than a track is taken as a track's width from that edge, inside the pad.
+        variable track_width
+        if {$x2 - $x1 < $track_width} {
+            set x2 [expr {$x1 + $track_width}]
+        }
         lassign $origin($cell) x y
         return [list [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
     }
@@ -146,6 +165,7 @@ namespace eval osc_core {
         variable top_tracks
         variable line_pitch
         variable bottom_pins
+        variable top_pins
         variable origin
         variable size
 
@@ -237,6 +257,31 @@ namespace eval osc_core {
         lassign [pin ptat_core vbnc top] x1 y1 x2 y2
         rect m2 $x1 $y1 $x2 $height
         port_label vbnc $x1 [expr {$height - $track_width}] $x2 $height
+
+        # COMPARATOR TOP PINS
+        # Each pin rises on metal2 above the cell, steps up to metal4 and comes down across
+        # the cell to its track. vdd_sw rises straight to its port at the top edge.
+        set hop_y [expr {$cell_y + [lindex $size(comparator) 3] + 1.5}]
+        dict for {net members} $top_pins {
+            foreach {cell name} $members {
+                lassign [pin $cell $name top] x1 y1 x2 y2
+                set y [track_y $net]
+                rect m2 $x1 $y1 $x2 [expr {$hop_y + $half}]
+                via2 $x1 [expr {$hop_y - $half}] $x2 [expr {$hop_y + $half}]
+                via3 $x1 [expr {$hop_y - $half}] $x2 [expr {$hop_y + $half}]
+                rect m4 $x1 [expr {$y - $half}] $x2 [expr {$hop_y + $half}]
+                via3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+                if {![info exists bias_x($net)] || $bias_x($net) eq ""} {
+                    set bias_x($net) [list $x1 $x2]
+                } else {
+                    lassign $bias_x($net) left right
+                    set bias_x($net) [list [expr {min($left, $x1)}] [expr {max($right, $x2)}]]
+                }
+            }
+        }
+        lassign [pin comparator vdd_sw top] x1 y1 x2 y2
+        rect m2 $x1 $y1 $x2 $height
+        port_label vdd_sw $x1 [expr {$height - $track_width}] $x2 $height
 
         # Remaining bottom tracks
         foreach net [array names bias_x] {

@@ -52,3 +52,51 @@ The two offsets of a sample are nearly equal and opposite (for example -21.5 and
 - The supply current is 5.9 uA at tt, 27 C, against 3.5 uA, because the real I_PTAT (80.6 nA) is higher than the old 64 nA. The present delays need this current.
 - Asleep, the comparator leaks 20.8 nA at ff_hot, against 0.2 nA before the hold. A stack at L = 0.5 um took this to 3 nA, but the latch then stuck at -40 C, so it is not applied.
 - The random offset is 14 to 15 mV sigma, above the 11 mV recorded earlier, because the testbench now runs at the real bias and the sample sets differ.
+
+## Output buffer and two-strip layout (release 0.2)
+
+With the drawn cells extracted, the conversion at ff_hot showed chg falling at the top crossing, rising again about 3 ns later and falling for good some 16 ns after that, on every period. chg was driven by one inverter straight from y, which the s2 current slews slowly, so its edge took 8 to 15 ns (10 to 90%). While chg sat near mid-supply, the reference mux and the steering switches were half on both ways, vtri and vref moved by 5 to 15 mV, and the comparator turned back. The same extraction also doubled the delay. The extracted comparator was 2 to 2.5 times slower than its schematic in comparator_ramp, because of wiring on nd_a, nd_b, x, po and y, which run on about 1 uA.
+
+### Changes
+
+- y now drives two inverters (xbuf1, xbuf2) ahead of the chg stage, whose drivers are wider (chg_p2 W = 2 um, chg_n1 W = 1 um). chg switches in 0.7 ns (10 to 90%) at every corner, and the mux sees one clean edge.
+- xy_off holds y low while the comparator is disabled, so xbuf1 never has a floating gate and chg starts high when comp_en rises.
+- xbuf1 has its threshold high (PMOS 1/0.15, NMOS 0.42/0.5). At the bottom crossing y falls slowly, because s2_p turns off only gradually as x passes po, and the high threshold catches that edge earlier.
+- out_pd, out_pu and s2_p are W = 0.42 um, L = 0.5 um (were 0.5/1), which takes gate capacitance off x and po. s2_p still copies out_pu.
+- s2_p has its source on vdd_fold. Asleep, x is parked at vdd and y is held low, so its lvt leakage would otherwise run through xy_off.
+- xbuf2_p is hvt with L = 0.35 um. A regular 0.15 um PMOS there holds off vdd while asleep and leaked 57 nA at ff_hot (comparator alone, operating point at 85 C), against 0.16 nA now.
+- The layout is two strips of the same row-and-channel form instead of one long row. The bias strip at the bottom holds the enable logic, the bias gating, the local diodes and all tail copies. The signal strip on top holds the pairs, folds, gain stage and output, so the slow nodes stay within about 30 um. Only tail_n, tail_p, pu_b, en and en_b cross between the strips, on metal3 jogs.
+- The track assignment keeps the input and output of each high-gain stage off neighbouring tracks (x and y, nd_a and y, nd_b and x, po and x, y and yb, nd_a and po). A coupling there is multiplied by the stage gain. On the first two-strip cell, moving the couplings among these nodes to ground in the extracted netlist took the comparator_ramp delays at ff_hot from 54 and 86 ns to 39 and 65 ns.
+
+The cell is 83.5 x 33.9 um (was 126 x 18.5 um) and is DRC clean in Magic and KLayout and matches the schematic in LVS. Wiring capacitance from the extraction:
+
+| Net | Before (fF) | Now (fF) |
+|---|---|---|
+| nd_a | 27.9 | 16.6 |
+| nd_b | 27.6 | 12.5 |
+| x | 10.7 | 7.2 |
+| po | 10.7 | 7.6 |
+| y | 9.7 | 8.3 |
+| chg | 23.5 | 7.4 |
+| inn / inp | 19.4 / 18.4 | 8.9 / 9.3 |
+
+### Results
+
+Conversion bench with the comparator, integrator and cap_array drawn and extracted, the other blocks as schematics, run as `signoff sim build/cmp_work/hp_drawn.toml conversion --corner C --at temp=T` (the old cell through build/cmp_work/hp_old.toml). Delays are read from conversion.dat as the time from vtri crossing vref to chg crossing vdd/2, over the counted periods. The old cell at ff_hot and ss_cold gives a second chg edge at most crossings, so signoff's figures there are not meaningful (in parentheses), and the worst first-edge delay is given instead.
+
+| Corner | Cell | Delay top / bottom (ns) | comparator_delay_pct | chg pulses under 100 ns | code_error_lsb | Active current (uA) |
+|---|---|---|---|---|---|---|
+| ff_hot, 85 C | old | 73 / 82 | (116) | 20 | 216 | 10.59 |
+| ff_hot, 85 C | new | 33 / 49 | 1.39 | 0 | 0.11 | 10.73 |
+| tt, 27 C | old | 63 / 73 | 2.01 | 0 | 0.60 | 9.44 |
+| tt, 27 C | new | 52 / 46 | 1.38 | 0 | 0.08 | 9.50 |
+| ss_cold, -40 C | old | 73 / 70 | (201) | 22 | 1028 | 8.04 |
+| ss_cold, -40 C | new | 64 / 50 | 1.48 | 0 | 0.04 | 8.10 |
+
+The comparator adds 0.06 uA to the active current at tt, 27 C. The powerdown bench at ff_hot with the same drawn cells (`signoff sim build/cmp_work/hp_drawn.toml powerdown --corner ff_hot`) reads 1.84 nA.
+
+### Open
+
+- The delay is 1.38 to 1.48% of the half period at the three corners, above the locked 1% and the 0.7% goal. ss, 1.62 V, 85 C has not been run. The wiring on the slow nodes is still worth more than the devices on them, and a mirror current of about 1 uA leaves little room for it. A larger out mirror ratio (2.4 to 2.5) gained 2 to 6 ns in comparator_ramp at tt and ss_cold for 0.5 to 0.9 uA more, so it is not applied.
+- The top and bottom delays trade against each other through the trip point of y (s2_n width, xbuf1 threshold), which is a systematic offset. We left them close to balanced at tt and ss_cold.
+- Mismatch has not been rerun. out_pd, out_pu and s2_p now have 0.21 um² of gate instead of 0.5 um², so their share of the random offset grows by about 1.5 times.
