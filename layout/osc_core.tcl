@@ -15,11 +15,13 @@ namespace eval osc_core {
     variable gap_comparator 4.0  ;# integrator to comparator
 
     # Bottom channel: the vss track at the edge, then one metal3 track a net, bottom up.
-    # pu and pu_b stay put while the core runs, so they shield vtri and vref.
+    # pu and pu_b stay put while the core runs, so they shield vtri and vref. c_ref's
+    # pin sits between phi1 and phi2_b, so its track is the one next to the cells and
+    # its port drops from cap_array: a long run beside the phases made I_PTAT follow vdd.
     variable vss_track {0.0 1.2}
     variable track_pitch 1.5
     variable track_width 0.5
-    variable bottom_tracks {vtri pu vref pu_b vbn vbp vbpc c_ref c_f chg}
+    variable bottom_tracks {vtri pu vref pu_b vbn vbp vbpc c_f chg c_ref}
     variable line_pitch 2.0
 
     # Top channel above ptat_core: bias tracks, then vdd at the edge
@@ -30,7 +32,7 @@ namespace eval osc_core {
         vss     {ptat_core vss cap_array vss integrator vss comparator vss}
         pu      {ptat_core pu integrator pu comparator pu}
         pu_b    {ptat_core pu_b integrator pu_b comparator pu_b}
-        c_ref   {ptat_core c_ref cap_array c_ref}
+        c_ref   {cap_array c_ref ptat_core c_ref}
         c_f     {ptat_core c_f cap_array c_f}
         vtri    {cap_array c_osc integrator c_osc}
         vref    {integrator vref}

@@ -86,3 +86,13 @@ I_PTAT at 27 C is 5.2% (tt), 3.7% (ss) and 7.1% (ff) above the figures before th
 benches/supply.sp at tt, 27 C, with the maximum step at 4 ns, was run as one deck a supply. In a scratch copy of the cells, 0 V sense sources were added in series with XPAC, XPBC, XP0C, XNB, xsrc_casc and xsnk. Periods come from ctrl falling edges 4 to 6, as in the bench. Voltages and currents are averaged over 25 f_REF cycles from the first clk_ref edge after the fourth falling edge. A comparator delay is the time from vtri crossing vref to chg at vdd/2, averaged over the crossings in the window.
 
 f_REF edges near a crossing sometimes stall vtri − vref for 20 to 30 ns. Single delays therefore scatter by several nanoseconds. The overshoot row is taken from the peaks of vtri, so it is the more robust figure for the comparator.
+
+## The drawn core
+
+With ota_buffer_n cascoded from vbnc (doc/notes/buffer-supply.md) the supply bench reads 0.093, 0.162 and 0.085% at tt, ss_cold and ff_hot on the schematic. With the four cells of osc_core extracted and the osc_core level's generated wire loads it read 1.39, 0.90 and 1.66%.
+
+The cause was in the osc_core level. ptat_core's c_ref pin sits between phi1 and phi2_b, and c_ref's metal2 drop ran the whole height of the bottom channel beside them to carry the port, with 1.28 and 1.39 fF of coupling. Each phase edge then puts a charge of C·vdd on c_ref while it floats, as the channel charge of XS1 did before XS1DR. All cells on the schematic with those two capacitors taken out of the wire loads, the bench read 0.127% at tt (run in a scratch copy, with the release 0.1 comparator).
+
+c_ref's track is now the one next to the cells, and its port drops from cap_array instead, so the couplings are 0.14 and 0.26 fF. The bench then reads 0.46%, 0.27% and 0.57% at tt, ss_cold and ff_hot, extracted (`signoff sim signoff/habitat_probe.toml supply --corner C`, 2026-12-24). The rest has not been traced to a net yet. Candidates are the couplings of the phases to c_ref inside ptat_core, and of the integrator's switch drives to vtri, whose charge also scales with vdd.
+
+Three attempts are recorded for this row: the c_ref-side dummy in the core, the cascoded ota_buffer_n (both halves, then one), and the c_ref track of the drawn core.
