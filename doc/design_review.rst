@@ -162,8 +162,10 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        0.093, 0.162 and 0.085% at tt, ss_cold and ff_hot on the schematic.
        Cascoding both halves of the pair had made the oscillator chatter and
        was dropped (doc/notes/buffer-supply.md).
-     - supply_sensitivity row, run on the drawn cells once their layout keys
-       are set.
+     - supply_sensitivity row on the drawn cells: 0.27 to 0.57% extracted,
+       pending. The drawn core first read 1.4%, from c_ref running beside
+       phi1 and phi2_b at the osc_core level; that run is now apart
+       (doc/notes/supply-sensitivity.md).
    * - D5
      - At ss, 1.62 V, 85 C 1% of a half period is 15.6 ns against about 40 ns
        of comparator delay; random offset about 11 mV.

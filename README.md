@@ -28,25 +28,27 @@ Changes from the FD-SOI original, and why:
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-23 (wall time 594 s on 8 cores). Every figure comes from the schematic (kit devices with junction areas and estimated wire loads, the logic through d_cosim); no layout is drawn yet. The verdict of that run was SIGNOFF OPEN: 8 of 18 rows met, and every other row stands in signoff/pending.
+The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-24 (wall time 1424 s on 8 cores). The four cells of osc_core (ptat_core, cap_array, integrator, comparator) are simulated from their extraction (capacitance only) and the osc_core level's wire loads from the extraction of the whole drawn core; the other blocks are schematics with estimated wire loads, the logic runs through d_cosim. signoff therefore marks each row "on the schematic", though every figure below includes the drawn core. The verdict of that run was SIGNOFF OPEN: 5 of 18 rows met, and every other row stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.67 LSB | tt, -40 C | met |
-| conversion_every_corner: the same at every corner | 2 LSB | 0.68 LSB | ss_cold | met |
-| wake_up: power_up to a period settled within 0.1% | 25 us | 24.7 us | ff_hot | met (19.3 us tt, 20.6 us ss_cold) |
-| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 9.28 uA | tt | met |
-| comparator_delay: share of the half period | 1% | 0.96% | ff_hot | met |
-| power_down_current: whole IP at 85 C | 20 nA | 1.85 nA | ff_hot | met |
-| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 0.64% | ss_cold | missed (0.42% tt, 0.49% ff_hot; schematic, the row asks for the extracted core) |
-| stability: phase margin of each buffer with its real load | 45 deg | 64.6 deg | ss_cold | met |
-| start_up: zero-current state and supply ramp to 90% current | 10 us | 6.5 us | ss_cold | met |
+| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.70 LSB | tt, 85 C | met |
+| conversion_every_corner: the same at every corner | 2 LSB | 0.29 LSB | ff_hot | met |
+| wake_up: power_up to a period settled within 0.1% | 25 us | 25.36 us | ff_hot | missed (19.8 us at tt) |
+| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 10.37 uA | tt | missed (9.28 uA on the schematic) |
+| comparator_delay: share of the half period | 1% | 1.51% | ss_cold | missed (1.32% at tt) |
+| power_down_current: whole IP at 85 C | 20 nA | 5.96 nA | ss_cold | met |
+| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 0.57% | ff_hot | missed (0.27% ss_cold) |
+| stability: phase margin of each buffer with its real load | 45 deg | 63.5 deg | ff_hot | met |
+| start_up: zero-current state and supply ramp to 90% current | 10 us | 6.51 us | ss_cold | met |
 | inaccuracy_two_point, resolution, count_cold, model_agreement | | | | the model is not built yet |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | | | not built yet |
-| energy_per_conversion (stretch) | 1 nJ | 2.39 nJ | ff_hot | missed |
+| energy_per_conversion (stretch) | 1 nJ | 2.56 nJ | ff_hot | missed |
 | inaccuracy_one_point (stretch) | 3 C | | | the model is not built yet |
 
-Two changes of the switched-capacitor core carry most of this: the bias copies of every other block now hang on a low-pass from the core's own mirror gate (doc/notes/fref-pull.md), and a dummy on the c_ref side of the phi1 switch takes back its channel charge (doc/notes/supply-sensitivity.md). I_PTAT rose by 4 to 7%, so C_OSC moved from 15 to 16 units.
+signoff/osc_core.toml judges the drawn core alone in the same run: DRC in Magic and KLayout, LVS, and two rows of the project's own on its extracted netlist with schematic clamps and buffers, the settled period (6.27 to 7.56 us against the project's band of 5 to 9 us) and chg pulses under 100 ns (none). Its planted layout fault, a C_OSC unit drawn onto c_ref, fails LVS. Its verdict was SIGNOFF PASS.
+
+Drawing the core moved three rows the wrong way. The comparator's slow nodes carry 8 to 17 fF of wiring, the extracted c_ref is about 13% larger than C_REF's units so I_PTAT and every copy rose, and couplings that scale with vdd were added to c_ref and vtri. On the schematic the same rows read 0.73 to 0.95%, 9.28 uA and 0.09 to 0.16% (doc/notes/comparator-rework.md, doc/notes/supply-sensitivity.md, doc/notes/osc-core-layout.md).
 
 ## Ports and supplies
 
@@ -111,7 +113,7 @@ The watchdog allows 4095 counts plus one full period from MEASURE entry, because
 
 ## Operating point
 
-These figures are schematic runs of release 0.1 (the bias testbench, doc/notes/code-window.md, and the conversion testbench of that release), made before the core's output filter, its c_ref dummy and the new clamp pair. They move I_PTAT up by 4 to 7% and reshape V_A − V_B (doc/notes/supply-sensitivity.md, doc/notes/transfer-curvature.md), and will be replaced from the transfer runs.
+These figures are schematic runs of release 0.1 (the bias testbench, doc/notes/code-window.md, and the conversion testbench of that release), made before the core's output filter, its c_ref dummy and the new clamp pair. They move I_PTAT up by 4 to 7% and reshape V_A − V_B (doc/notes/supply-sensitivity.md, doc/notes/transfer-curvature.md), and will be replaced from the transfer runs. The transfer record (doc/notes/transfer-record.md) gives the counts of the present schematic from -40 to 85 C at every corner. Drawn and extracted, the period at tt, 27 C is 6.64 us against 6.25 us on the schematic, because vtri carries more wiring than c_ref (doc/notes/osc-core-layout.md).
 
 | Corner | I_PTAT at 27 C | V_A − V_B at -40 / 27 / 85 C | c0 | c1 |
 |---|---|---|---|---|
@@ -133,13 +135,14 @@ Each comparator pair is meant to decide one crossing only: the NMOS pair the va 
 
 ## Status
 
-The whole sensor is on transistors, with the logic running in ngspice through d_cosim, and it converts at every corner. Rows not yet met, and parts of the specification not built yet, stand in signoff/pending with their figures and reasons. The main open points are these:
+The whole sensor is on transistors, with the logic running in ngspice through d_cosim, and it converts at every corner. osc_core is drawn (doc/osc_core.png): its four cells are simulated from their own extraction in every bench, the osc_core level's wire loads come from the extraction of the whole core, and signoff/osc_core.toml judges the drawn core alone (DRC in Magic and KLayout, LVS, its extracted netlist simulated, a planted layout fault). Rows not yet met, and parts of the specification not built yet, stand in signoff/pending with their figures and reasons. The main open points are these:
 
-- supply_sensitivity: 0.42 to 0.64% against 0.2%. The core's share is removed. ota_buffer_n's offset still follows the supply, and its cascoded pair, which fixed that in the block bench, made the oscillator chatter in hp_analog (doc/notes/buffer-supply.md).
-- The comparator is as in release 0.1. A hold of chg after each decision gave one clean edge a crossing but leaked 20.8 nA asleep, and the delay at ss, 1.62 V, 85 C is about 1.5% of the half period (doc/notes/comparator-rework.md). The logic already ignores any ctrl pulse shorter than two sample cycles.
-- The transfer: the clamp pair was resized so that its curvature cancels V_X's. The clamp sweep predicted at most 0.34 C of two-point residual without the comparator, with the cascoded buffer (doc/notes/transfer-curvature.md). `make transfer` and `make mismatch` exist but have not been run over the whole range yet. In two mismatch samples at tt, 27 C, one oscillator chattered (runts on ctrl).
-- Single periods still scatter by about 0.08% at tt in the pull bench, against 0.03%, and at a 4 ns step with default reltol ngspice adds up to 0.17% of its own (doc/notes/fref-pull.md).
-- The model, the logic's reset bench and the OpenROAD flow, the layout of osc_core and the planted faults that come with them are not built yet.
+- comparator_delay: 1.3 to 1.5% of the half period extracted, against 1% (0.73 to 0.95% on the schematic). The comparator now gives one clean chg edge a crossing, but its fold and gain nodes run on about 1 uA against 8 to 17 fF of wiring (doc/notes/comparator-rework.md).
+- supply_sensitivity: 0.09 to 0.16% on the schematic with ota_buffer_n cascoded from vbnc, but 0.27 to 0.57% extracted. The worst coupling, c_ref beside the phases at the osc_core level, is gone, and the rest is not traced yet (doc/notes/supply-sensitivity.md).
+- active_current: 10.37 uA at tt extracted, because the extracted c_ref carries about 13% more than C_REF's units and I_PTAT rose with it.
+- wake_up: 25.4 us at ff_hot extracted. Single periods scatter by only 0.03% since the array's c_osc tracks are shielded from c_ref and c_f; the first two periods still carry the bias settling.
+- The transfer on the schematic stays within +0.57 C after a two-point trim at every corner (doc/notes/transfer-record.md). In the mismatch record four of 90 runs show runts, with the comparator before its output buffer (doc/notes/mismatch-record.md). The range crossings are recorded in doc/notes/crossings.md, where the comparator delay at ss, 1.62 V, 85 C reads 1.17% on the schematic.
+- The model, the logic's reset bench and the OpenROAD flow, the datasheet and the planted faults that come with them are not built yet.
 
 The design notes in doc/notes/ record each failure met so far with its cause and fix, and doc/design_review.rst keeps the review of the plan and of release 0.1.
 
