@@ -36,45 +36,15 @@ xload chg 0 0 vdd vdd chg_b sky130_fd_sc_hd__inv_1   $ stands in for hp_analog's
 .tran 2n 75u 0 4n
 
 .control
-save v(chg) v(vtri) v(vdd)
+save v(chg) v(vtri)
 run
 
-* PERIOD
-* Four periods of vtri through the middle of its swing after the bias has settled, so that a runt
-* on chg cannot shift the count of edges.
-meas tran vtri_max max v(vtri) from=30u
-meas tran vtri_min min v(vtri) from=30u
-let middle = (vtri_max + vtri_min)/2
-meas tran t_start when v(vtri)=$&middle rise=1 td=30u
-meas tran t_stop when v(vtri)=$&middle rise=5 td=30u
-let period = 1e6 * (t_stop - t_start) / 4
-echo "period_us = $&period"
-
-* RUNTS
-* chg pulses shorter than 100 ns over the same four periods
-let start = t_start
-let stop = t_stop
-let threshold = v(vdd)[0]/2
-let level = v(chg)
-let k = 1
-let last_edge = 0
-let state = level[0] > threshold
-let runts = 0
-while k < length(level)
-  let now = level[k] > threshold
-  if abs(now - state) > 0.5
-    if time[k] > start
-      if time[k] < stop
-        if time[k] - last_edge < 100n
-          let runts = runts + 1
-        end
-      end
-    end
-    let last_edge = time[k]
-    let state = now
-  end
-  let k = k + 1
-end
-echo "chg_runts = $&runts"
+* TABLE FOR THE POST SCRIPT
+let chg = v(chg)
+let vtri = v(vtri)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata osc_core.dat chg vtri
 .endc
 .end

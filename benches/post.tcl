@@ -4,7 +4,7 @@
 set name [lindex $argv 0]
 set library [file join [file dirname [info script]] lib $name.tcl]
 if {[llength $argv] != 1 || ![file readable $library]} {
-    puts stderr "post: usage: tclsh benches/post.tcl conversion|transfer"
+    puts stderr "post: usage: tclsh benches/post.tcl conversion|transfer|osc_core"
     exit 2
 }
 source $library

@@ -61,12 +61,7 @@ proc transfer::figures {table vdd} {
     }
 
     # Runts on ctrl after wake-up
-    set runts 0
-    foreach width [waveform::pulse_widths $times $ctrl $threshold $wake] {
-        if {$width < $runt_width} {
-            incr runts
-        }
-    }
+    set runts [waveform::runts $times $ctrl $threshold $wake $runt_width]
 
     return [dict create \
         count [expr {$np * $sample_clock * $mean}] \

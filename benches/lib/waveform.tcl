@@ -170,3 +170,14 @@ proc waveform::pulse_widths {times values level {start -Inf}} {
     }
     return [periods [lsort -real $edges]]
 }
+
+# Pulses of a digital wave after start that are shorter than width
+proc waveform::runts {times values level start width} {
+    set count 0
+    foreach pulse [pulse_widths $times $values $level $start] {
+        if {$pulse < $width} {
+            incr count
+        }
+    }
+    return $count
+}
