@@ -32,14 +32,12 @@ XNO2B phi2 phi2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 
 * DEAD TIME
 * Each gate waits for the other phase to fall through two slow stages.
-XPD1_0 d1_0 phi1 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt at L = 3.5 trades mobility against threshold, which holds the gap to 6 to 9 ns over the corners
-XND1_0 d1_0 phi1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD1_0 vss d1_0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ 4.8 um2 gate load sets the dead time
-XPD1_1 late1 d1_0 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XND1_1 late1 d1_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPD2_0 d2_0 phi2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XND2_0 d2_0 phi2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCD2_0 vss d2_0 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=2.2 ad=0.638 as=0.638 pd=4.98 ps=4.98
-XPD2_1 late2 d2_0 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=3.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XND2_1 late2 d2_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=3.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD1_0 d1_0 phi1 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ lvt at L = 2 holds the gap to 1.6 to 2.5 ns over the corners on the stages' own gates; a gate load for a longer gap drew 0.4 uA at tt
+XND1_0 d1_0 phi1 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD1_1 late1 d1_0 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND1_1 late1 d1_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2_0 d2_0 phi2 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND2_0 d2_0 phi2 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPD2_1 late2 d2_0 vdd_sw vdd_sw sky130_fd_pr__pfet_01v8_lvt w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XND2_1 late2 d2_0 vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends noc

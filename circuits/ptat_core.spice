@@ -54,8 +54,8 @@ XCN vbn_core vss sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.2 pF
 * N1's current follows the V_X sawtooth on c_f, and the pair cascodes kick vbn_core at every phi1,
 * so the copies in other blocks never see vbp_core or vbn_core. vbp passes a low-pass, and vbn is a
 * diode fed by a cascoded copy of the filtered vbp.
-XRP1 vbp_core pu vbp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XRP2, 0.4 to 0.9 Mohm into the copies' 1.7 pF of gate
-XRP2 vbp_mid pu vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRP1 vbp_core pu vbp_mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ with XRP2, 0.2 to 0.45 Mohm into the copies' 1.7 pF of gate; twice that held the copies 0.2% high at 20 us, ff_hot
+XRP2 vbp_mid pu vbp vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP3 p3m vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
 XP3C vbn vbpc p3m vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit cascode, so the sink copies hold their ratio to the source copies over the supply
 XNO vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit sink device

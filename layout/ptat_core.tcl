@@ -133,7 +133,7 @@ proc draw {} {
                 {XN1_5 nfet_01v8 10 5 1 {c_f nd} na}
                 {XN1_6 nfet_01v8 10 5 1 {c_f nd} na}
                 {XN1_7 nfet_01v8 10 5 1 {c_f nd} na}
-                {XRP1_2 nfet_01v8 0.42 10 2 {vbp_core - vbp} pu}
+                {XRP1_2 nfet_01v8 0.42 5 2 {vbp_core - vbp} pu}
             }
         }
         bias {

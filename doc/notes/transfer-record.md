@@ -48,3 +48,15 @@ Single-period scatter after settling is 0.03 to 0.20% (0.1% typical), against th
 | 85.0 | 1235.72 | 0.130 | 956.93 | 0.102 | 1516.10 | 0.356 |
 
 The run's own report stopped with an error, because the runner read the figures from run.log while the post script writes them to post.log. The runner now reads post.log and fails when it is missing. The table was printed by the mended `benches/transfer.tcl` from the same run folders (the residual of the whole count, "total" in its output). The report of the same target also prints the split at every temperature and the scatter and runts of each run.
+
+## Extracted core (release 0.2)
+
+After the osc_core cells were drawn, with the comparator's output buffer, the halved vbp filter, six-unit buffer tails and the lighter noc dead-time stages, the transfer was rerun at five temperatures on the extracted cells: `tclsh benches/transfer.tcl build/r1/transfer tt,ss_cold,ff_hot -40,0,27,70,85 6`. The trim points are the same, so the residuals at -40, 27 and 85 C can be read against the full sweep above. The full 5 C sweep was not rerun on the extracted core.
+
+| Corner | Residual at -40 / 27 / 85 C (C) | Core at -40 C | Buffers at -40 C | Comparator at -40 C | Count at -40 / 27 / 85 C | Runts |
+|---|---|---|---|---|---|---|
+| tt | +0.178 / +0.169 / −0.133 | +2.39 C | −1.49 C | −0.09 C | 2404.4 / 1700.2 / 1304.9 | 0 |
+| ss_cold | +0.478 / +0.323 / −0.063 | +2.61 C | −1.48 C | −0.02 C | 1940.2 / 1342.6 / 1006.5 | 0 |
+| ff_hot | +0.347 / −0.001 / +0.121 | +2.35 C | −1.50 C | −0.18 C | 2903.5 / 2082.2 / 1615.4 | 0 |
+
+Every residual stays within ±0.7 C, and no run shows a runt on ctrl. The extracted counts are 7 to 9% above the schematic's, because the drawn c_osc carries the wiring of the integrator and the comparator inputs. Resolution at 27 C, ss_cold, from these counts is T²/A = 0.144 C against 0.25 C, and the count at -40 C, ff_hot (1.98 V) is 2904 of 4095.

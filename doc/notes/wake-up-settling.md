@@ -52,3 +52,20 @@ In the conversion testbench at tt (20 ns step), the first full period at -40 C i
 
 ptat_core now passes vbp to the copies through a low-pass and gives vbn its own diode (doc/notes/fref-pull.md). In hp_analog alone at a 1 ns step with reltol = 1e-4, every single period from 19.7 us (tt, 10 C), 19.2 us (ss_cold) and 24.8 us (ff_hot, 85 C) lies within 0.1% of the mean of the last eight. The bias testbench puts the copy current within 0.1% by 15.5 us at tt, 27 C. In the start-up testbench, start_us is 5.51 us at tt, 6.51 us at ss_cold and 5.51 us at ff_hot (`signoff sim signoff/habitat_probe.toml startup --corner tt,ss_cold,ff_hot`).
 
+
+## Filter of the copies' vbp on the drawn core (release 0.2)
+
+With osc_core drawn and extracted, the conversion at ff_hot, 85 C settled only by 25.36 us against 25 us (clean-clone sign-off run before this change), and 19.8 and 21.2 us at tt and ss_cold. In hp_analog alone at ff_hot (extracted cells, scratch copy of the transfer deck), the slope of each vtri ramp gave the source and sink currents apart. Both were high after comp_en and fell back with a time constant of about 2.5 us: the sink ran 3.9% high on the ramp from 13.9 us and 0.41% high on the ramp from 20.1 us, the source 0.98% at 16.9 us and 0.07% at 23.2 us. V_X on c_f was within 0.25% of its final value over the same time, so the core itself had settled and the copies lagged behind it. The lag is the low-pass on vbp (XRP1 and XRP2 into about 1.7 pF of copy gates). At ff_hot the two devices sit with their sources near 1 V, where body effect and temperature raise their resistance.
+
+XRP1 and XRP2 are now L = 5 um instead of 10 um, which halves the filter resistance.
+
+| Run | Design | settle_us | Scatter of the last eight periods (%) | Period (us) |
+|---|---|---|---|---|
+| transfer, ff_hot, schematic | L = 10 um | 24.67 | 0.084 | 6.0229 |
+| transfer, ff_hot, schematic | L = 5 um | 18.94 | 0.019 | 6.0242 |
+| pull, tt, 10 C, schematic | L = 10 um | 20.19 | 0.044 | 6.8760 (mean of eight) |
+| pull, tt, 10 C, schematic | L = 5 um | 20.33 | 0.039 | 6.8764 (mean of eight) |
+
+The pull bench (1 ns step, reltol 1e-4) shows no return of the f_REF pull. The vbp ripple rose from 0.26 to 0.34 mV peak to peak, and the scatter did not grow. Since the array's c_osc tracks are shielded (doc/notes/osc-core-layout.md), the filter is no longer what keeps the pull down.
+
+With the four cells extracted (`signoff sim signoff/habitat_probe.toml conversion --corner C`, folders build/r1/conv_C), wake_up now reads 13.36 us at tt, 13.80 us at ss_cold and 19.44 us at ff_hot.
