@@ -66,9 +66,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - misses wake_up
      - C_F = 4 C_REF, about 1.2 pF on vbp and vbn, settling judged on single
        periods against the mean of the NP counted periods.
-     - wake_up row (settle_us of the conversion bench), pending: the period
-       is also pulled toward whole numbers of f_REF cycles
-       (doc/notes/wake-up-settling.md).
+     - wake_up row (settle_us of the conversion bench), met at 13.4 to
+       19.4 us on the extracted core (doc/notes/wake-up-settling.md).
    * - R6
      - The beta-multiplier pair's offset adds a temperature-independent part
        to the current that two-point trim cannot remove, about 0.26 C per mV
@@ -147,10 +146,15 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        separate vbn diode (doc/notes/fref-pull.md). Drawn, the array's
        c_osc tracks coupled 8 fF to c_ref and to c_f, which put an f_REF
        staircase on vtri and scattered single periods by 0.25%; vss shields
-       now separate them, and the extracted conversion at ff_hot, 85 C
-       scatters by 0.03% (doc/notes/osc-core-layout.md).
-     - wake_up row; the pull bench (benches/blocks/pull.sp). The 1 C sweeps
-       through whole-cycle points are not run yet.
+       now separate them (doc/notes/osc-core-layout.md). The copies' filter
+       then held the extracted wake-up at 25.4 us at ff_hot; with its
+       devices at half the length it reads 13.4, 13.8 and 19.4 us at tt,
+       ss_cold and ff_hot (doc/notes/wake-up-settling.md).
+     - wake_up row (met). The pull bench in 1 C steps through 6.5 us at tt
+       and ff_hot, extracted: the mean bends by up to 0.025 and 0.039% from a
+       smooth fit and single periods scatter by 0.04 to 0.13%, against the
+       0.02 and 0.03% aimed for. Not met; a second filter pole is not drawn
+       yet.
    * - D4
      - The supply fixes were measured at tt only; the row read 1.1 to 1.5%.
      - misses supply_sensitivity
@@ -162,7 +166,7 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        0.093, 0.162 and 0.085% at tt, ss_cold and ff_hot on the schematic.
        Cascoding both halves of the pair had made the oscillator chatter and
        was dropped (doc/notes/buffer-supply.md).
-     - supply_sensitivity row on the drawn cells: 0.27 to 0.57% extracted,
+     - supply_sensitivity row on the drawn cells: 0.22 to 0.56% extracted,
        pending. The drawn core first read 1.4%, from c_ref running beside
        phi1 and phi2_b at the osc_core level; that run is now apart
        (doc/notes/supply-sensitivity.md).
@@ -173,7 +177,7 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - Not fixed. The attempt with the corner-following ramp bench measured
        1.51% there and 14 to 15 mV offset sigma, with drift of 1.2 and 2.2 mV
        sigma from -40 to 85 C. Drawn in two strips with an output buffer,
-       the extracted comparator reads 1.38 to 1.48% at the three corners,
+       the extracted comparator reads 1.32 to 1.51% at the three corners,
        because its fold and gain nodes run on about 1 uA against 8 to 17 fF
        of wiring (doc/notes/comparator-rework.md).
      - comparator_delay row (pending); transfer bench at the crossings,
@@ -187,3 +191,14 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        stand-ins and takes va and vb from a real clamp_ref, then runs .ac. It
        also prints each buffer's settling after a mux edge.
      - stability row at every corner.
+   * - D8
+     - SETTLE is fixed at 800 cycles (25 us), and the active current had 12%
+       margin before the supply fixes added a unit copy.
+     - misses energy_per_conversion (stretch)
+     - The drawn core first read 10.37 uA. The noc's dead-time stages lost
+       their gate loads and two tail units left each buffer, so it now reads
+       9.57 uA at tt (doc/notes/active-current.md). SETTLE stays at 800
+       cycles. The worst wake-up is 19.4 us at ff_hot, so SETTLE could end
+       about 3 us sooner, which saves under 4% of the energy of an 80 us
+       conversion against the 2.4x that the stretch row needs.
+     - active_current row; energy_per_conversion (stretch, missed).

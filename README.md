@@ -28,27 +28,29 @@ Changes from the FD-SOI original, and why:
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/habitat_probe.toml`, as `.ci/run` ran it in a clean clone on 2026-12-24 (wall time 1424 s on 8 cores). The four cells of osc_core (ptat_core, cap_array, integrator, comparator) are simulated from their extraction (capacitance only) and the osc_core level's wire loads from the extraction of the whole drawn core; the other blocks are schematics with estimated wire loads, the logic runs through d_cosim. signoff therefore marks each row "on the schematic", though every figure below includes the drawn core. The verdict of that run was SIGNOFF OPEN: 5 of 18 rows met, and every other row stands in signoff/pending.
+The table is spec/table.md of `signoff run signoff/habitat_probe.toml` as `.ci/run` runs it in a clean clone. The figures below were read from that run on 2026-12-24, and the same benches run one corner at a time with `signoff sim` give the same figures. The four cells of osc_core (ptat_core, cap_array, integrator, comparator) are simulated from their extraction (capacitance only) and the osc_core level's wire loads from the extraction of the whole drawn core; the other blocks are schematics with estimated wire loads, and the logic runs through d_cosim. signoff therefore marks each row "on the schematic", though every figure below includes the drawn core. The verdict is SIGNOFF OPEN: 7 of 18 rows met, and every other row stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.70 LSB | tt, 85 C | met |
-| conversion_every_corner: the same at every corner | 2 LSB | 0.29 LSB | ff_hot | met |
-| wake_up: power_up to a period settled within 0.1% | 25 us | 25.36 us | ff_hot | missed (19.8 us at tt) |
-| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 10.37 uA | tt | missed (9.28 uA on the schematic) |
+| conversion_typical: code against the measured periods, tt at -40, 27 and 85 C | 2 LSB | 0.56 LSB | tt, 27 C | met |
+| conversion_every_corner: the same at every corner | 2 LSB | 0.88 LSB | ss_cold | met |
+| wake_up: power_up to a period settled within 0.1% | 25 us | 19.4 us | ff_hot | met (13.4 us at tt) |
+| active_current: analog supply current, 1.8 V, 27 C, tt | 10 uA | 9.57 uA | tt | met |
 | comparator_delay: share of the half period | 1% | 1.51% | ss_cold | missed (1.32% at tt) |
-| power_down_current: whole IP at 85 C | 20 nA | 5.96 nA | ss_cold | met |
-| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 0.57% | ff_hot | missed (0.27% ss_cold) |
-| stability: phase margin of each buffer with its real load | 45 deg | 63.5 deg | ff_hot | met |
+| power_down_current: whole IP at 85 C | 20 nA | 1.78 nA | ff_hot | met |
+| supply_sensitivity: period change, 1.62 to 1.98 V, 27 C | 0.2% | 0.56% | ff_hot | missed (0.22% at ss_cold) |
+| stability: phase margin of each buffer with its real load | 45 deg | 64.0 deg | ff_hot | met |
 | start_up: zero-current state and supply ramp to 90% current | 10 us | 6.51 us | ss_cold | met |
 | inaccuracy_two_point, resolution, count_cold, model_agreement | | | | the model is not built yet |
 | logic_bench, logic_reset, flow_setup_slack, flow_hold_slack, flow_violations | | | | not built yet |
-| energy_per_conversion (stretch) | 1 nJ | 2.56 nJ | ff_hot | missed |
+| energy_per_conversion (stretch) | 1 nJ | 2.44 nJ | ff_hot | missed |
 | inaccuracy_one_point (stretch) | 3 C | | | the model is not built yet |
 
-signoff/osc_core.toml judges the drawn core alone in the same run: DRC in Magic and KLayout, LVS, and two rows of the project's own on its extracted netlist with schematic clamps and buffers, the settled period (6.27 to 7.56 us against the project's band of 5 to 9 us) and chg pulses under 100 ns (none). Its planted layout fault, a C_OSC unit drawn onto c_ref, fails LVS. Its verdict was SIGNOFF PASS.
+signoff/osc_core.toml judges the drawn core alone in the same run: DRC in Magic and KLayout, LVS, and two rows of the project's own on its extracted netlist with schematic clamps and buffers, the settled period against the project's band of 5 to 9 us and chg pulses under 100 ns (none). Its planted layout fault, a C_OSC unit drawn onto c_ref, fails LVS. Its verdict is SIGNOFF PASS.
 
-Drawing the core moved three rows the wrong way. The comparator's slow nodes carry 8 to 17 fF of wiring, the extracted c_ref is about 13% larger than C_REF's units so I_PTAT and every copy rose, and couplings that scale with vdd were added to c_ref and vtri. On the schematic the same rows read 0.73 to 0.95%, 9.28 uA and 0.09 to 0.16% (doc/notes/comparator-rework.md, doc/notes/supply-sensitivity.md, doc/notes/osc-core-layout.md).
+Drawing the core moved three rows the wrong way. The comparator's slow nodes carry 8 to 17 fF of wiring, the extracted c_ref is about 13% larger than C_REF's units so I_PTAT and every copy rose, and couplings that scale with vdd were added to c_ref and vtri. The active current came back under its limit once the noc's dead-time stages lost their gate loads and each buffer two tail units (doc/notes/active-current.md), and wake-up once the copies' vbp filter was halved (doc/notes/wake-up-settling.md). On the schematic the comparator delay read 0.73 to 0.95% and the supply sensitivity 0.09 to 0.16% (doc/notes/comparator-rework.md, doc/notes/supply-sensitivity.md, doc/notes/osc-core-layout.md).
+
+On the extracted core, hp_analog alone (the transfer bench) stays within ±0.48 C after a two-point trim at 0 and 70 C, read at -40, 27 and 85 C at every corner (doc/notes/transfer-record.md). Over ten mismatch samples the residual at -40 C lies between −2.00 and +1.45 C, with no runt on ctrl in 90 runs (doc/notes/mismatch-record.md). Both are design runs outside CI.
 
 ## Ports and supplies
 
@@ -137,11 +139,10 @@ Each comparator pair is meant to decide one crossing only: the NMOS pair the va 
 
 The whole sensor is on transistors, with the logic running in ngspice through d_cosim, and it converts at every corner. osc_core is drawn (doc/osc_core.png): its four cells are simulated from their own extraction in every bench, the osc_core level's wire loads come from the extraction of the whole core, and signoff/osc_core.toml judges the drawn core alone (DRC in Magic and KLayout, LVS, its extracted netlist simulated, a planted layout fault). Rows not yet met, and parts of the specification not built yet, stand in signoff/pending with their figures and reasons. The main open points are these:
 
-- comparator_delay: 1.3 to 1.5% of the half period extracted, against 1% (0.73 to 0.95% on the schematic). The comparator now gives one clean chg edge a crossing, but its fold and gain nodes run on about 1 uA against 8 to 17 fF of wiring (doc/notes/comparator-rework.md).
-- supply_sensitivity: 0.09 to 0.16% on the schematic with ota_buffer_n cascoded from vbnc, but 0.27 to 0.57% extracted. The worst coupling, c_ref beside the phases at the osc_core level, is gone, and the rest is not traced yet (doc/notes/supply-sensitivity.md).
-- active_current: 10.37 uA at tt extracted, because the extracted c_ref carries about 13% more than C_REF's units and I_PTAT rose with it.
-- wake_up: 25.4 us at ff_hot extracted. Single periods scatter by only 0.03% since the array's c_osc tracks are shielded from c_ref and c_f; the first two periods still carry the bias settling.
-- The transfer on the schematic stays within +0.57 C after a two-point trim at every corner (doc/notes/transfer-record.md). In the mismatch record four of 90 runs show runts, with the comparator before its output buffer (doc/notes/mismatch-record.md). The range crossings are recorded in doc/notes/crossings.md, where the comparator delay at ss, 1.62 V, 85 C reads 1.17% on the schematic.
+- comparator_delay: 1.32 to 1.51% of the half period extracted, against 1% (0.73 to 0.95% on the schematic). The comparator gives one clean chg edge a crossing, but its fold and gain nodes run on about 1 uA against 8 to 17 fF of wiring (doc/notes/comparator-rework.md). The comparator also carries most of the mismatch spread at -40 C.
+- supply_sensitivity: 0.22 to 0.56% extracted, against 0.2%. The worst coupling, c_ref beside the phases at the osc_core level, is gone, and the rest is not traced yet (doc/notes/supply-sensitivity.md).
+- The f_REF pull: through 6.5 us the mean period still bends by up to 0.04% from a smooth fit, and single periods scatter by 0.04 to 0.13% (doc/notes/wake-up-settling.md).
+- The range crossings are recorded in doc/notes/crossings.md, where the comparator delay at ss, 1.62 V, 85 C reads 1.17% on the schematic.
 - The model, the logic's reset bench and the OpenROAD flow, the datasheet and the planted faults that come with them are not built yet.
 
 The design notes in doc/notes/ record each failure met so far with its cause and fix, and doc/design_review.rst keeps the review of the plan and of release 0.1.

@@ -27,4 +27,4 @@ The comparator takes two thirds, mostly in its gain stage, whose three branches 
 
 ## Result
 
-With the four cells extracted, `signoff sim signoff/habitat_probe.toml conversion --corner tt` (build/r1/conv_tt) reads 9.57 uA at 27 C. The comparator delay is unchanged (1.32, 1.51 and 1.34% at tt, ss_cold and ff_hot). Supply sensitivity reads 0.50% at tt and 0.56% at ff_hot in the same core, against 0.46 and 0.57% before (`signoff sim ... supply`, build/r1/sup_tt and sup_ff). The buffer change accounts for the small rise at tt, and the row was already pending.
+With the four cells extracted, `signoff sim signoff/habitat_probe.toml conversion --corner tt` (build/r1/conv_tt) reads 9.57 uA at 27 C. The comparator delay is unchanged (1.32, 1.51 and 1.34% at tt, ss_cold and ff_hot). Supply sensitivity reads 0.50, 0.22 and 0.56% at tt, ss_cold and ff_hot in the same core, against 0.46, 0.27 and 0.57% before (`signoff sim signoff/habitat_probe.toml supply --corner C`). It rose at tt and fell at ss_cold. We did not split the change between the buffers and the noc, and the row was already pending.

@@ -70,3 +70,16 @@ We chose C_OSC = 15 units (750 fF), which sits at the geometric middle of the si
 | Count at -40 C, ff_hot | 2723 |
 
 The sign of c1 helps here. A negative c1 raises c0 above V_A − V_B at room temperature, so resolution improves without raising the cold count.
+
+## Window of the drawn core (release 0.2)
+
+C_OSC is now 16 units, so that C_REF and C_OSC fill the common-centroid core of the array. On the extracted core the window was measured directly with the transfer bench (`tclsh benches/transfer.tcl build/r1/transfer tt,ss_cold,ff_hot -40,0,27,70,85 6`, and `signoff sim signoff/habitat_probe.toml transfer --corner ff_hot --at vdd=1.62 --at temp=-40`):
+
+| Figure | Value | Limit | C_OSC that would reach the limit |
+|---|---|---|---|
+| Resolution at 27 C, ss_cold (T²/A from the 0 and 70 C counts) | 0.144 C | 0.25 C | 9.2 units |
+| Count at -40 C, ff, 1.98 V | 2904 | 4095 | 22.6 units |
+| Count at -40 C, ff, 1.62 V | 2872 | 4095 | 22.8 units |
+| N(27 C, tt) | 1700 | | |
+
+The geometric middle of 9.2 to 22.6 units is 14.4 units. We keep 16 units. It leaves 42% on resolution and 29% on the cold count, and one or two units fewer would shorten the half period by 6 or 13%, which the comparator delay, already above 1% of the half period, cannot spare.

@@ -19,4 +19,32 @@ Runts are ctrl pulses under 100 ns in any of the sample's three runs. Four runs 
 
 Leaving those four samples out, the residual at -40 C lies between −0.87 and +1.58 C over the three corners. The spread comes from the core (V_X/T, +1.8 to +2.9 C) and, from sample to sample, from the comparator's offset and the buffers. These are the figures the real-number model of release 0.3 must reproduce.
 
-The record was not repeated with the comparator as drawn now (output buffer, two strips), whose edges are clean in the extracted conversions.
+The section below repeats the record with the comparator as drawn now (output buffer, two strips).
+
+## Extracted core (release 0.2)
+
+`make mismatch` was rerun with the four osc_core cells extracted, the comparator with its output buffer, the halved vbp filter, six-unit buffer tails and the lighter noc (`tclsh benches/transfer.tcl build/mismatch tt,ss_cold,ff_hot -40,0,70 6 10`, 90 runs, about 45 minutes on six cores). Seeds and trim points are as above.
+
+| Seed | tt: residual at -40 C (C) | ss_cold: residual (C) | ff_hot: residual (C) |
+|---|---|---|---|
+| 1 | +0.20 | +1.25 | +0.52 |
+| 2 | -0.90 | -1.55 | -0.75 |
+| 3 | -0.14 | +0.82 | -0.36 |
+| 4 | -1.16 | -2.00 | -0.08 |
+| 5 | +0.47 | +1.45 | +1.37 |
+| 6 | -0.13 | +0.78 | -0.61 |
+| 7 | +1.18 | +1.44 | +1.14 |
+| 8 | -0.20 | -1.11 | +0.50 |
+| 9 | +0.16 | +0.64 | +0.03 |
+| 10 | -0.56 | -0.85 | -0.31 |
+
+No run of the 90 shows a runt on ctrl. The split of the -40 C residual over the ten samples:
+
+| Term at -40 C | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Core (V_X/T) | +1.82 to +2.83 C | +1.98 to +2.86 C | +1.65 to +2.68 C |
+| Buffers ((V_A − V_B)/T) | −1.59 to −1.44 C | −1.58 to −1.41 C | −1.58 to −1.45 C |
+| Comparator | −1.45 to +0.39 C | −2.38 to +1.75 C | −0.38 to +0.21 C |
+| Rest | −0.76 to +0.34 C | −0.85 to +0.73 C | −0.79 to +0.67 C |
+
+The spread is wider than in the schematic record, from −2.00 to +1.45 C over the three corners. The comparator term now carries most of it, and most at ss_cold, where one sample moves by −2.38 C. Its offset moves the trip points with temperature, and the overshoot beyond the references follows the slower extracted nodes. ss_cold seed 4 sits at −2.00 C. That is the limit of inaccuracy_two_point, which the model will judge over the whole range. The largest count at -40 C, ff_hot is 3254 (seed 4).

@@ -69,3 +69,26 @@ XRP1 and XRP2 are now L = 5 um instead of 10 um, which halves the filter resista
 The pull bench (1 ns step, reltol 1e-4) shows no return of the f_REF pull. The vbp ripple rose from 0.26 to 0.34 mV peak to peak, and the scatter did not grow. Since the array's c_osc tracks are shielded (doc/notes/osc-core-layout.md), the filter is no longer what keeps the pull down.
 
 With the four cells extracted (`signoff sim signoff/habitat_probe.toml conversion --corner C`, folders build/r1/conv_C), wake_up now reads 13.36 us at tt, 13.80 us at ss_cold and 19.44 us at ff_hot.
+
+### Pull through the whole-cycle points
+
+The halved filter lets more of the V_X sawtooth through: the copies' vbp ripple in the pull bench is 0.50 to 0.52 mV peak to peak on the extracted core, against 0.35 to 0.44 mV with L = 10 um. We swept the pull bench (1 ns step, reltol 1e-4, extracted cells) in 1 C steps through 13 f_REF cycles (6.5 us) at tt and ff_hot, on the delivered design and on the design before the filter, noc and buffer changes (commit 9a6288f):
+
+| Corner, T (C) | Mean of eight (us) | Deviation from a quadratic fit (%) | Scatter (%) | Scatter before the changes (%) |
+|---|---|---|---|---|
+| tt, 29 | 6.57759 | -0.0087 | 0.131 | 0.040 |
+| tt, 30 | 6.54705 | +0.0072 | 0.133 | 0.095 |
+| tt, 31 | 6.51684 | +0.0232 | 0.059 | 0.076 |
+| tt, 32 | 6.48281 | -0.0247 | 0.039 | 0.060 |
+| tt, 33 | 6.45341 | -0.0066 | 0.103 | |
+| tt, 34 | 6.42427 | +0.0105 | 0.108 | |
+| tt, 35 | 6.39363 | -0.0009 | 0.124 | |
+| ff_hot, 75 | 6.57017 | +0.0000 | 0.072 | 0.052 |
+| ff_hot, 76 | 6.54141 | -0.0161 | 0.090 | 0.056 |
+| ff_hot, 77 | 6.51738 | +0.0388 | 0.050 | 0.033 |
+| ff_hot, 78 | 6.48597 | -0.0212 | 0.072 | 0.049 |
+| ff_hot, 79 | 6.45939 | -0.0083 | 0.110 | |
+| ff_hot, 80 | 6.43295 | +0.0053 | 0.083 | |
+| ff_hot, 81 | 6.40548 | +0.0015 | 0.111 | |
+
+The mean still bends toward 6.5 us on either side of the whole-cycle point, by up to 0.025% at tt and 0.039% at ff_hot, and single periods scatter by 0.04 to 0.13%. Both miss the 0.02% and 0.03% that the f_REF pull repair aimed for, and the design before these changes missed them as well (0.03 to 0.095%). The halved filter costs about 1.4 times the scatter. In a code near 1600, 0.04% is 0.6 LSB, or about 0.06 C. A second pole on vbp_mid (a capacitor between the two filter devices) would take the ripple below its old level without slowing the settling much. It is not drawn yet.
