@@ -154,6 +154,18 @@ test periods-known {periods of known edges} -body {
     waveform::periods {1.0 3.0 6.0}
 } -result {2.0 3.0}
 
+test later-known {edges after a time, strictly later} -body {
+    waveform::later {1.0 2.0 3.0 4.0} 2.0
+} -result {3.0 4.0}
+
+test later-none {no edge after the time gives an empty list} -body {
+    waveform::later {1.0 2.0} 5.0
+} -result {}
+
+test first-after-none {no edge after the time fails} -body {
+    waveform::first_after {1.0 2.0} 5.0
+} -returnCodes error -match glob -result {waveform: no edge after*}
+
 test average-ramp {average of a ramp over part of it} -body {
     set value [waveform::average {0 10} {0 10} 2 4]
     near $value 3.0 1e-12

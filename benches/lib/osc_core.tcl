@@ -18,12 +18,7 @@ proc osc_core::figures {table vdd} {
     set times [waveform::column $table time]
     set vtri [waveform::column $table vtri]
     lassign [waveform::extremes $times $vtri $settled [lindex $times end]] low high
-    set rises {}
-    foreach edge [waveform::crossings $times $vtri [expr {($low + $high) / 2}] rise] {
-        if {$edge > $settled} {
-            lappend rises $edge
-        }
-    }
+    set rises [waveform::later [waveform::crossings $times $vtri [expr {($low + $high) / 2}] rise] $settled]
     if {[llength $rises] <= $periods} {
         error "osc_core: fewer than [expr {$periods + 1}] vtri rises after [expr {$settled * 1e6}] us"
     }

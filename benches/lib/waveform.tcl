@@ -80,13 +80,23 @@ proc waveform::crossings {times values level direction} {
     return $result
 }
 
-proc waveform::first_after {edges time} {
+# Edges later than time, in their order.
+proc waveform::later {edges time} {
+    set result {}
     foreach edge $edges {
         if {$edge > $time} {
-            return $edge
+            lappend result $edge
         }
     }
-    error "waveform: no edge after $time"
+    return $result
+}
+
+proc waveform::first_after {edges time} {
+    set later [later $edges $time]
+    if {![llength $later]} {
+        error "waveform: no edge after $time"
+    }
+    return [lindex $later 0]
 }
 
 # Differences of successive edges.
@@ -162,13 +172,8 @@ proc waveform::extremes {times values start stop} {
 
 # Widths of the pulses between successive crossings of level, either way, from the first crossing after start.
 proc waveform::pulse_widths {times values level {start -Inf}} {
-    set edges {}
-    foreach edge [concat [crossings $times $values $level rise] [crossings $times $values $level fall]] {
-        if {$edge > $start} {
-            lappend edges $edge
-        }
-    }
-    return [periods [lsort -real $edges]]
+    set edges [concat [crossings $times $values $level rise] [crossings $times $values $level fall]]
+    return [periods [lsort -real [later $edges $start]]]
 }
 
 # Pulses of a digital wave after start that are shorter than width
