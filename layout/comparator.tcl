@@ -122,13 +122,6 @@ namespace eval comparator {
     variable start 3.2      ;# left of this, the rail straps cross the strips
     variable level 0.8      ;# pitch of the jogs between the strips
 
-    proc shift {x0 y0 x1 y1 dy} {
-        box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-        select area
-        move n [snap $dy]um
-        select clear
-    }
-
     # Jogs between an up pin of the bias strip and a bottom pin of the signal
     # strip, one metal3 level each. The order is searched so that no metal2
     # riser comes near another net's riser or via pad.

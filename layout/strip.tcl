@@ -1,5 +1,5 @@
 namespace eval strip {
-    namespace export snap area rect square via12 via23 column strip
+    namespace export snap area rect square via12 via23 column shift strip
 
     variable grid 0.005
     variable lift 0.0       ;# raised while a strip is drawn, so the generators' origin stays clear
@@ -46,6 +46,14 @@ namespace eval strip {
     # One device from the kit generator, drawn at the origin and moved so that
     # its diffusion is centred on (x, y). PMOS keeps only its bottom gate contact
     # and NMOS only its top one, both facing the channel.
+    # Moves every shape inside the box by dy, up or down.
+    proc shift {x0 y0 x1 y1 dy} {
+        box values [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+        select area
+        move [expr {$dy < 0 ? "s" : "n"}] [snap [expr {abs($dy)}]]um
+        select clear
+    }
+
     proc device {type x y w l} {
         variable lift
         set pmos [string match pfet* $type]
@@ -395,10 +403,7 @@ namespace eval strip {
         rect via1 [expr {$strap - 0.4}] [expr {$rail_p + 0.2}] [expr {$strap + 0.4}] [expr {$rail_p + 0.8}]
         rect m2 [expr {$strap - 0.45}] [expr {$rail_p + 0.1}] [expr {$strap + 0.45}] [expr {$rail_p + 0.9}]
 
-        box values -1um [expr {$lift - 1}]um [expr {$width + 1}]um [expr {$lift + $height + 1}]um
-        select area
-        move s ${lift}um
-        select clear
+        shift -1 [expr {$lift - 1}] [expr {$width + 1}] [expr {$lift + $height + 1}] -$lift
         set lift 0.0
         return [dict create width $width height $height pins $pins]
     }
