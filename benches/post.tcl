@@ -4,7 +4,7 @@
 set name [lindex $argv 0]
 set library [file join [file dirname [info script]] lib $name.tcl]
 if {[llength $argv] != 1 || ![file readable $library]} {
-    puts stderr "post: usage: tclsh benches/post.tcl conversion|transfer|osc_core"
+    puts stderr "post: usage: tclsh benches/post.tcl conversion|transfer|osc_core|supply"
     exit 2
 }
 source $library
@@ -17,7 +17,15 @@ foreach variable {SIGNOFF_DIR SIGNOFF_VDD} {
 }
 
 if {[catch {
-    set table [waveform::read [file join $env(SIGNOFF_DIR) $name.dat]]
+    # A bench with several runs lists them in NAME::tables and writes NAME_PART.dat for each.
+    if {[info exists ${name}::tables]} {
+        set table {}
+        foreach part [set ${name}::tables] {
+            dict set table $part [waveform::read [file join $env(SIGNOFF_DIR) ${name}_$part.dat]]
+        }
+    } else {
+        set table [waveform::read [file join $env(SIGNOFF_DIR) $name.dat]]
+    }
     set figures [${name}::figures $table $env(SIGNOFF_VDD)]
 } message]} {
     puts stderr "post: $message"

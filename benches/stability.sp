@@ -102,12 +102,22 @@ cw_tc vtri_c 0 15f
 
 .control
 save v(vdd) v(va) v(vb) v(va_buf) v(vb_buf) v(chg) i(vpunit) v(va_s) v(vb_s) v(in_n) v(in_p) v(in_c) v(vabuf_n) v(vbbuf_p) v(vbbuf_c)
-tran 2n 56u 0 4n
+
+* REAL CORE TRANSIENT
+* The stand-in is left unbiased during the transient, because it otherwise takes more than half
+* of the run time. The run stops at 30 us. At ss_cold the unit copy is within 0.6% of its final
+* current from 12 us on, and 2% of bias moves the phase margins by under 0.1 degree. A 10 ns step
+* is enough, because no period from this run is judged.
+alter ibias_n dc = 0
+alter ibias_nc dc = 0
+alter ibias_p dc = 0
+alter ibias_c dc = 0
+tran 2n 30u 0 10n
 
 * CORE CURRENT
 * A core that did not start gives no current to copy. The measure below cannot succeed then, and
 * its failure voids the run.
-meas tran ip avg i(vpunit) from=46u to=56u
+meas tran ip avg i(vpunit) from=20u to=30u
 let i_ptat_na = ip*1e9
 if i_ptat_na < 20
   meas tran core_dead when i(vpunit)=1 rise=1
@@ -123,13 +133,13 @@ echo "i_ptat_na = $&i_ptat_na"
 * Without a running oscillator there is no mux edge, so the check is skipped with a message and
 * the phase margins still print.
 let vhalf = v(vdd)[0]/2
-meas tran chg_low min v(chg) from=40u
-meas tran chg_high max v(chg) from=40u
+meas tran chg_low min v(chg) from=12u
+meas tran chg_high max v(chg) from=12u
 set current = "$&ip"
 if chg_high - chg_low < vhalf
-  echo "no mux edge after 40 us: the oscillator did not run, settling not measured"
+  echo "no mux edge after 12 us: the oscillator did not run, settling not measured"
 else
-  meas tran t_up when v(chg)=$&vhalf rise=1 from=40u
+  meas tran t_up when v(chg)=$&vhalf rise=1 from=12u
   meas tran t_down when v(chg)=$&vhalf fall=1 from=$&t_up
   meas tran t_up2 when v(chg)=$&vhalf rise=1 from=$&t_down
   let err_n = v(va_buf) - v(va)

@@ -5,50 +5,40 @@ habitat-probe oscillator period at 1.62, 1.8 and 1.98 V
 
 .include $ROOT/benches/lib/analog_host.inc
 
-.tran 2n 70u 0 4n
+.tran 2n 100u 0 4n
+
+* The default reltol reads the 1.98 V period 0.3% long at ff_hot.
+.options reltol=1e-4
 
 .control
-save v(ctrl)
+save v(vdd_a) v(power_up) v(ctrl)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
 
-* One run per supply. Each period is the mean of the fourth and fifth, after the bias has settled.
+* ONE RUN PER SUPPLY
 alterparam supply = 1.62
 reset
 run
-meas tran t_start when v(ctrl)=0.8 fall=4
-meas tran t_stop when v(ctrl)=0.8 fall=6
-let period = (t_stop - t_start) / 2
-set period_low = "$&period"
+let supply = v(vdd_a)
+let power_up = v(power_up)
+let ctrl = v(ctrl)
+wrdata supply_low.dat supply power_up ctrl
 
 alterparam supply = 1.8
 reset
 run
-meas tran t_start when v(ctrl)=0.8 fall=4
-meas tran t_stop when v(ctrl)=0.8 fall=6
-let period = (t_stop - t_start) / 2
-set period_typical = "$&period"
+let supply = v(vdd_a)
+let power_up = v(power_up)
+let ctrl = v(ctrl)
+wrdata supply_typical.dat supply power_up ctrl
 
 alterparam supply = 1.98
 reset
 run
-meas tran t_start when v(ctrl)=0.8 fall=4
-meas tran t_stop when v(ctrl)=0.8 fall=6
-let period = (t_stop - t_start) / 2
-set period_high = "$&period"
-
-let low = $period_low
-let typical = $period_typical
-let high = $period_high
-let worst = abs(low - typical)
-if abs(high - typical) > worst
-  let worst = abs(high - typical)
-end
-let change = 100 * worst / typical
-let period_low_us = low * 1e6
-let period_typical_us = typical * 1e6
-let period_high_us = high * 1e6
-echo "period_low_us = $&period_low_us"
-echo "period_typical_us = $&period_typical_us"
-echo "period_high_us = $&period_high_us"
-echo "period_change_pct = $&change"
+let supply = v(vdd_a)
+let power_up = v(power_up)
+let ctrl = v(ctrl)
+wrdata supply_high.dat supply power_up ctrl
 .endc
 .end

@@ -7,6 +7,8 @@ habitat-probe analog path alone: settled periods and the terms of the transfer
 
 * Nine falling ctrl edges after SETTLE must fit, at the longest period of the range.
 .tran 2n 160u 0 4n
+* The default reltol moves the counted period by up to 0.3% (ff_hot, 1.98 V).
+.options reltol=1e-4
 
 .control
 save v(power_up) v(ctrl) v(xana.chg) v(xana.vtri) v(xana.vref)

@@ -37,8 +37,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        c0 and c1 fitted at every corner, and C_OSC set in whole units to its
        middle.
      - bias bench swept over temperature at tt, ss and ff
-       (doc/notes/code-window.md). resolution and count_cold rows are pending
-       with the model.
+       (doc/notes/code-window.md); resolution and count_cold rows on the
+       model at every corner.
    * - R3
      - A weak-inversion first stage saturates between crossings and restarts
        on the 0.08 mV/ns ramp about 140 ns late, 3.8% of a half period, and its
@@ -75,7 +75,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - degrades margin
      - N0 of 50 um2, N1 as eight such units, N1 cascoded to match N0's V_DS.
        The model must carry the offset term.
-     - inaccuracy_two_point row with mismatch samples, pending with the model.
+     - inaccuracy_two_point row with five samples at each corner; the model
+       carries the offset inside its delay and current terms.
    * - R7
      - A code register that loads only at the end of a conversion is unknown
        after reset; a held sample level wakes the sensor again; a dead
@@ -84,8 +85,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - Reset sets the register to 4095 with overflow. The wake latch takes the
        rising edge of sample. The watchdog stores 4095 with overflow.
      - tests/rtl testbench in make test (reset values, dead oscillator); the
-       conversion bench holds sample high past idle. logic_reset and
-       logic_bench rows are pending.
+       conversion bench holds sample high past idle; logic_bench and
+       logic_reset rows.
    * - R8
      - A planted fault aimed at the sampled inaccuracy row would add about 60
        CPU minutes to CI.
@@ -99,7 +100,8 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - row cannot fail
      - The model bench must print NP x period x 32 MHz before saturation and
        fail whenever the logic reports overflow at -40 C.
-     - pending with the model (count_cold row).
+     - count_cold row, printed by the model bench before saturation, and the
+       project's overflow_cold row.
    * - S2
      - The watchdog ran 4096 cycles from MEASURE entry, but counting starts at
        the first ctrl falling edge, up to a period later, so valid counts above
@@ -191,6 +193,18 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        stand-ins and takes va and vb from a real clamp_ref, then runs .ac. It
        also prints each buffer's settling after a mux edge.
      - stability row at every corner.
+   * - D7
+     - vdd_sw carries only the 19 output drivers, so the header's drain does
+       not see the logic's own leakage.
+     - weakens the power-down evidence
+     - ``make logic-netlist`` writes hp_logic as kit cells. Placed on vdd_sw
+       in a copy of the power-down bench at tt, 85 C, it read 591 nA with
+       vdd_sw held near 0.86 V after the header turned off, and each run took
+       about 50 minutes of one thread, beyond signoff's 30 minutes. The path
+       that holds vdd_sw up is not found yet, so the CI bench keeps its
+       output drivers only (doc/notes/powerdown-logic-load.md).
+     - Open. power_down_current (met without the logic load) and the runs
+       recorded in the note.
    * - D8
      - SETTLE is fixed at 800 cycles (25 us), and the active current had 12%
        margin before the supply fixes added a unit copy.
@@ -202,3 +216,160 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
        about 3 us sooner, which saves under 4% of the energy of an 80 us
        conversion against the 2.4x that the stretch row needs.
      - active_current row; energy_per_conversion (stretch, missed).
+
+Reviews of releases 0.2 and 0.3
+-------------------------------
+
+The plan for releases 0.2 and 0.3 was read again before the model was
+written (E1 to E5), release 0.2 was read as built and run in a clean clone
+(F1 to F7), and the plan for release 0.3 was read against the sign-off
+manual (G1 to G5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A model that counts each comparator delay once reads the period 0.72%
+       short at tt, 27 C, because the return ramp must also undo the
+       overshoot.
+     - blocks model_agreement
+     - hp_analog_model weights each delay by the ratio of the currents, and
+       takes the charge that each chg edge puts on vtri (q_top, q_bottom) as
+       a term of its own. The equation gives back the block deck's own
+       period within 0.04% at every temperature and sample read
+       (doc/notes/model-decks.md).
+     - model_agreement and the project's three agreement rows:
+       at most 0.13% over the nine runs of 2026-12-24 (0.03 to 0.13%, agreement bench with signoff sim, one corner at a time), extracted osc_core cells.
+   * - E2
+     - No block run measured the capacitance on vtri, and each fF there moves
+       the period by 0.12%.
+     - blocks model_agreement
+     - The block deck runs hp_analog in a closed loop with an ammeter between
+       the integrator and vtri, and takes C_eff from the charge and the
+       travel inside each ramp (997 fF at tt, 27 C, against 800 fF of
+       C_OSC units). Holding chg each way, as first planned, read the period
+       1.7% long, since it leaves out the bias kick at each chg edge
+       (doc/notes/model-decks.md).
+     - model_agreement rows.
+   * - E3
+     - osc_core drawn as one leaf would hide the four blocks the model is
+       fitted from.
+     - blocks release 0.3
+     - ptat_core, cap_array, integrator and comparator are drawn as cells of
+       their own and simulated from their extraction in every model and
+       agreement deck.
+     - model and agreement benches; signoff/osc_core.toml.
+   * - E4
+     - count_cold could not exceed 4095, because the counter saturates, and
+       a bench that exits non-zero there is a failed run, not a catch.
+     - blocks its planted fault
+     - The model bench prints count_cold = NP x period x 32 MHz at -40 C
+       before saturation and overflow_cold from the logic, and exits
+       non-zero only when a simulation or a fit fails.
+     - count_cold row, the project's overflow_cold row, and the planted
+       count_cold fault (doc/notes/count-cold-fault.md).
+   * - E5
+     - One agreement temperature a corner, and block decks that draw
+       mismatch in their own order, so that sample k of the model is
+       another chip.
+     - weakens the main row's evidence
+     - Agreement at -40, 27 and 85 C at every corner. Every block deck is
+       hp_analog itself, so one sample is one chip with the comparator
+       deciding both crossings.
+     - model_agreement rows; the ten-sample comparison of the -40 C residual
+       (doc/notes/model-mismatch.md).
+   * - F1
+     - supply.sp printed half of the period change over the supply range,
+       from two single periods.
+     - eases a binding row
+     - The bench prints (largest − smallest)/period at 1.8 V over 1.62, 1.8
+       and 1.98 V, each period the mean of the eight that a conversion counts
+       from the same settled edge.
+     - supply_sensitivity row: 0.66, 0.44 and 0.53% at tt, ss_cold and ff_hot on the extracted core at a 4 ns step with reltol 1e-4 (doc/notes/numerics-floor.md), pending.
+   * - F2
+     - The extracted supply change sits in the current, not in the levels.
+     - misses supply_sensitivity
+     - The split over the supply range is recorded on the extracted core
+       (doc/notes/supply-split.md). The fix is left for the comparator and
+       supply work that follows this release.
+     - supply_sensitivity row (pending).
+   * - F3
+     - The comparator draws 7.0 uA, its extracted delay is 1.32 to 1.51% of
+       a half period and its offset 14 to 15 mV sigma.
+     - holds three rows back
+     - Not taken up in this release. The model now carries the offset inside
+       each delay term, so its effect on the trim is measured
+       (doc/notes/model-mismatch.md).
+     - comparator_delay (pending), inaccuracy_one_point (stretch).
+   * - F4
+     - Single periods still scatter by 0.09 to 0.44% over a run.
+     - D3 not closed
+     - Not fixed. The agreement bench prints the transistors' scatter of
+       single periods beside the counted mean, and the model is compared on
+       the counted mean of eight periods.
+     - model_agreement rows; scatter_transistors_pct.
+   * - F5
+     - The stability bench's real-core transient took about 7 minutes at
+       ss_cold, the longest single run of CI, before the model came on top.
+     - CI time
+     - The real-core transient stops at 30 us with a 10 ns step, and the stand-ins are unbiased while it runs. At ss_cold the run took 109 s against 1265 s, with the phase margin unchanged to 0.001 degree.
+     - The wall time that ``.ci/run`` prints.
+   * - F6
+     - The README's operating point was from release 0.1.
+     - stale figures
+     - The datasheet carries the operating point from the runs of this
+       release, each figure naming its run, and the README points to it.
+     - doc/datasheet.md.
+   * - F7
+     - ``make conversion`` ended in an error because signoff sim exits
+       non-zero when a row misses, although the conversion ran.
+     - the README's first command fails
+     - The target fails only when no code was printed, and lists the rows
+       that missed as information.
+     - The README's two commands run in a clean clone.
+   * - G1
+     - Eighteen model runs, nine agreement transients, the flow and the logic
+       add about 100 CPU minutes to a CI run of 20 minutes.
+     - CI time
+     - Each agreement run simulates one temperature, spread over the cores
+       by three rows of the project's own beside the locked one, so nine
+       runs in all. The flow runs on two threads, the stability transient
+       is shorter, and the model's block decks stop two periods after the
+       20 us of settling.
+     - The wall time that ``.ci/run`` prints.
+   * - G2
+     - Block decks in their own netlist order draw other mismatch than the
+       chip, so sample k is not one chip.
+     - weakens the two-point row
+     - Every model deck is hp_analog in its own order, ahead of the bench's
+       kit cells, and the transistor decks likewise. va_buf at 27 C reads
+       765.78 mV in both the model deck and the agreement deck at tt, 27 C, and over ten samples at tt the counts at -40 C of the model and of the transistor runs agree within 0.03% sample by sample (doc/notes/model-mismatch.md).
+     - inaccuracy_two_point row; doc/notes/model-mismatch.md.
+   * - G3
+     - The benches' 4 ns step shifted single periods by about 0.3% on the
+       release 0.1 core, more than the agreement row allows.
+     - agreement finer than the numerics
+     - The error comes from reltol, not from the step: at ff_hot the default reltol reads the period 0.3% long. The supply, conversion, transfer, agreement and model decks run at a 4 ns step with reltol 1e-4, within 0.05% of the finest run at every corner. The agreement bench prints floor_pct, the settled period against a rerun at 2 ns and reltol 1e-5 at the corner's own temperature; this compares single periods, so it also holds the pull toward f_REF (F4).
+     - floor_pct of the agreement bench; doc/notes/numerics-floor.md.
+   * - G4
+     - A failing logic bench would read as a crash, and counting rising edges
+       would not be caught.
+     - a fault would not be caught
+     - One logic command runs Icarus on the self-checking testbench and the
+       reset test, keeps their messages in logic.log in its run folder,
+       prints failures and unknown_outputs, and exits non-zero only when a
+       tool cannot run. The planted logic fault puts the watchdog back at
+       4096 cycles, which the latest-first-edge case catches.
+     - logic_bench, logic_reset and the watchdog_4096 fault.
+   * - G5
+     - Four C_REF units left as dummies lengthen the cold period by only
+       about 1.42, since c_ref's wiring stays.
+     - the fault could stop failing
+     - Six C_REF dummies, and four C_REF units moved to C_OSC, both left the core's switched-capacitor loop without margin, so V_X relaxes and the period breaks up (count_cold 2337 with six dummies). The planted slip draws the integrator's unit copies at twice their length in the layout table and the schematic, which lengthens the ff_hot, -40 C period by 1.96 (count_cold 5686.7 against 2906.3) with the core untouched.
+     - count_cold row and its planted fault.

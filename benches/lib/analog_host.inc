@@ -4,6 +4,11 @@ vip vdd_a 0 {supply}
 vsw vdd_a vdd_sw_a 0
 vbench vdd_bench 0 {supply}
 
+* ANALOG PATH
+* It comes ahead of the bench's kit cells, so a mismatch sample draws as in the model's decks.
+xana vdd_a vdd_sw_a 0 clk_ref power_up startup set_tri comp_en ctrl hp_analog
+cctrl ctrl 0 10f                    $ synchroniser input and wire
+
 * REFERENCE CLOCK
 vclk clk_src 0 pulse(0 {supply} 0.3u 2n 2n 248n 500n)
 rclk clk_src clk_in 1k
@@ -18,6 +23,3 @@ xpu pu_src 0 0 vdd_bench vdd_bench power_up sky130_fd_sc_hd__buf_1
 xst st_src 0 0 vdd_bench vdd_bench startup sky130_fd_sc_hd__buf_1
 xset set_src 0 0 vdd_bench vdd_bench set_tri sky130_fd_sc_hd__buf_1
 xcmp cmp_src 0 0 vdd_bench vdd_bench comp_en sky130_fd_sc_hd__buf_1
-
-xana vdd_a vdd_sw_a 0 clk_ref power_up startup set_tri comp_en ctrl hp_analog
-cctrl ctrl 0 10f                    $ synchroniser input and wire

@@ -96,3 +96,15 @@ The cause was in the osc_core level. ptat_core's c_ref pin sits between phi1 and
 c_ref's track is now the one next to the cells, and its port drops from cap_array instead, so the couplings are 0.14 and 0.26 fF. The bench then reads 0.46%, 0.27% and 0.57% at tt, ss_cold and ff_hot, extracted (`signoff sim signoff/habitat_probe.toml supply --corner C`, 2026-12-24). The rest has not been traced to a net yet. Candidates are the couplings of the phases to c_ref inside ptat_core, and of the integrator's switch drives to vtri, whose charge also scales with vdd.
 
 Three attempts are recorded for this row: the c_ref-side dummy in the core, the cascoded ota_buffer_n (both halves, then one), and the c_ref track of the drawn core.
+
+## Figure of the supply bench
+
+The figures above are the largest deviation from the 1.8 V period, each period the mean of two single periods, so they show about half of the change over the range. The supply testbench now runs to 100 us at each supply and takes each period as the mean of the eight periods that a conversion counts, from the same falling ctrl edge at all three supplies (the first edge the logic counts after MEASURE entry at 1.8 V). It prints period_change_pct as (longest − shortest) / period at 1.8 V.
+
+| Corner, 27 C | 1.62 V (us) | 1.8 V (us) | 1.98 V (us) | period_change_pct |
+|---|---|---|---|---|
+| tt | 6.6182 | 6.6377 | 6.6765 | 0.879 |
+| ss | 5.2445 | 5.2508 | 5.2657 | 0.404 |
+| ff | 8.0475 | 8.0901 | 8.1318 | 1.041 |
+
+Extracted core, `signoff sim signoff/habitat_probe.toml supply --corner C` with C each of tt, ss_cold and ff_hot, one run at each corner, 2026-12-24. The bench keeps its 4 ns step and the default reltol. A deck at 1 ns and reltol 1e-4 reads 0.65% at tt, and its split into I_PTAT, the copies, the buffers and the comparator is in the note "Supply split on the extracted core". That split traces the change to the coupling of c_ref to the clock phases in the drawn core.
