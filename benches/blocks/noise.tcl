@@ -1,7 +1,3 @@
-# Turns the spectra of benches/blocks/noise.sp into timing jitter of the counted periods and
-# into the noise of the code and of the temperature. Run as the bench's post script, or with
-# the run folder as its argument.
-
 set np 8
 set f_sample 32e6
 set code_offset -756.0                    ;# B of N = A/T + B, tt fit
@@ -11,6 +7,7 @@ set c_ref 600e-15                         ;# 12 units of 50 fF
 set f_low 1.0                             ;# readings within about a second
 set f_floor 0.01                          ;# readings over minutes
 
+# Run folder from signoff, or as the argument when rerun by hand
 if {[llength $argv] > 0} {
     set dir [lindex $argv 0]
 } else {
@@ -303,3 +300,28 @@ foreach limit [list $f_low $f_floor] name {noise floor_noise} {
     puts [format "%s_with_core_sigma_lsb = %.4g" $name $core_lsb]
     puts [format "%s_with_core_sigma_c = %.4g" $name [expr {$core_lsb/abs($code_per_kelvin)}]]
 }
+
+# CROSSINGS BELOW 1 MHZ
+# The linearised response of x - po peaks at 10 MHz at ff_hot. This total keeps only the
+# trip-level noise below 1 MHz, to show how much of the figure rests on that peak.
+proc truncated {spectrum f_to} {
+    lassign $spectrum freqs values
+    set out {}
+    foreach f $freqs v $values {lappend out [expr {$f > $f_to ? 0.0 : $v}]}
+    return [list $freqs $out]
+}
+lassign [crossings $np] top_times top_weights bottom_times bottom_weights
+set top_mean [sum_squares $top_weights]
+set bottom_mean [sum_squares $bottom_weights]
+set total [expr {$var(source_us,$np,$f_low) + $var(sink_ds,$np,$f_low)}]
+foreach {source weights mean} [list \
+        comparator_top [list $top_times $top_weights] $top_mean \
+        comparator_bottom [list $bottom_times $bottom_weights] $bottom_mean \
+        buffer_n [list $top_times $top_weights] $top_mean \
+        buffer_p [list $bottom_times $bottom_weights] $bottom_mean] {
+    set total [expr {$total + [time_variance [truncated $spectra($source) 1e6] \
+        [list crossing_weight {*}$weights] [list constant_mean $mean] $f_split $f_low]}]
+}
+set band_lsb [expr {sqrt($total)*$f_sample}]
+puts [format "band_noise_sigma_lsb = %.4g" $band_lsb]
+puts [format "band_noise_sigma_c = %.4g" [expr {$band_lsb/abs($code_per_kelvin)}]]
