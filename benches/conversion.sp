@@ -6,9 +6,6 @@ habitat-probe conversion from the sample edge to idle
 
 .tran 2n 120u 0 4n
 
-* The default reltol moves the counted period by up to 0.3% (ff_hot, 1.98 V).
-.options reltol=1e-4
-
 .control
 save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.chg) v(xip.xana.vtri)
 + v(xip.xana.vref) i(vip) v(vdd_ip) v(xip.xana.va) v(xip.xana.vb)

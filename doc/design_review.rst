@@ -355,7 +355,7 @@ manual (G1 to G5).
      - The benches' 4 ns step shifted single periods by about 0.3% on the
        release 0.1 core, more than the agreement row allows.
      - agreement finer than the numerics
-     - The error comes from reltol, not from the step: at ff_hot the default reltol reads the period 0.3% long. The supply, conversion, transfer, agreement and model decks run at a 4 ns step with reltol 1e-4, within 0.05% of the finest run at every corner. The agreement bench prints floor_pct, the settled period against a rerun at 2 ns and reltol 1e-5 at the corner's own temperature; this compares single periods, so it also holds the pull toward f_REF (F4).
+     - The error comes from reltol, not from the step: at ff_hot the default reltol reads the period 0.3% long. The supply, transfer, agreement and model decks run at a 4 ns step with reltol 1e-4, within 0.05% of the finest run at every corner. The conversion bench stays at the default reltol, because at 1e-4 its -40 C run passed signoff's 30 minutes in CI. Its code error compares the code with the periods of the same run, so the offset cancels there, but its settle_us is still read at the coarser setting (open). The agreement bench prints floor_pct, the settled period against a rerun at 2 ns and reltol 1e-5 at the corner's own temperature; this compares single periods, so it also holds the pull toward f_REF (F4).
      - floor_pct of the agreement bench; doc/notes/numerics-floor.md.
    * - G4
      - A failing logic bench would read as a crash, and counting rising edges

@@ -118,6 +118,35 @@ test figures-early-bottom {a bottom decision 25 ns ahead of vb_buf gives a negat
         [near [model::period_ns $figures] [dict get $figures deck_period_ns] 0.01]
 } -result {1 1 1 1}
 
+# The table as a run saved from start would hold it, its first point interpolated there.
+proc saved_from {table start} {
+    set times [dict get $table time]
+    set result {}
+    dict for {name values} $table {
+        set kept [list [waveform::value_at $times $values $start]]
+        foreach time $times value $values {
+            if {$time > $start} {
+                lappend kept $value
+            }
+        }
+        dict set result $name $kept
+    }
+    return $result
+}
+
+# A run is saved from 200 ns before the measurement starts, so the comparator can decide
+# just after the data begins, and far enough ahead of vref that the falling ramp's line
+# meets it before the first saved point.
+test figures-early-top-at-start {an early top decision right after the first saved point still gives its terms} -body {
+    set table [triangle top -100e-9]
+    set first_top [lindex [waveform::crossings [dict get $table time] [dict get $table chg] 0.9 fall] 0]
+    set saved [saved_from $table [expr {$first_top - 60e-9}]]
+    set figures [model::block_figures $saved 1.8 0.0]
+    list [near [dict get $figures t_top_ns] -100 1e-3] \
+        [near [dict get $figures vx_mv] 67 1e-6] \
+        [near [model::period_ns $figures] [dict get $figures deck_period_ns] 0.01]
+} -result {1 1 1}
+
 test figures-no-step {no step at the edges gives no charge} -body {
     set figures [model::block_figures [triangle q_top 0 q_bottom 0] 1.8 0.0]
     list [near [dict get $figures q_top_fc] 0 0.01] [near [dict get $figures q_bottom_fc] 0 0.01]

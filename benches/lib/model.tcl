@@ -207,7 +207,7 @@ proc model::block_figures {table vdd after} {
         q_bottom_fc [expr {($t_bottom * $i_down - $return_bottom * $i_up) * 1e15}] \
         deck_period_ns [expr {($top_decision - $first_top) * 1e9}] \
         va_buf_mv [expr {[waveform::average $times $va $t1 $t2] * 1e3}] \
-        vx_mv [expr {[waveform::average $times [waveform::column $table vx] $t3 $t2] * 1e3}]]
+        vx_mv [expr {[waveform::average $times [waveform::column $table vx] $first_top $top_decision] * 1e3}]]
 }
 
 # Where vtri crosses a reference on its way to a decision, with the reference there. A
