@@ -17,9 +17,9 @@ $(COSIM_SO): $(RTL)
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
-build/hp_logic_tb.vvp: $(RTL) tests/rtl/hp_logic_tb.sv
+build/hp_logic_tb.vvp: $(RTL) tests/rtl/hp_logic_tb.sv tests/rtl/hp_tb_common.svh
 	mkdir -p build
-	iverilog -g2012 -Wall -Wno-timescale -o $@ $^
+	iverilog -g2012 -Wall -Wno-timescale -I tests/rtl -o $@ $(filter %.sv,$^)
 
 logic-test: build/hp_logic_tb.vvp
 	vvp -n $<

@@ -43,7 +43,8 @@ proc logic::simulate {folder top testbench log args} {
     }
     set image [file join $folder $top.vvp]
     file delete $image
-    run $log iverilog -g2012 -Wall -Wno-timescale -s $top -o $image {*}$sources
+    run $log iverilog -g2012 -Wall -Wno-timescale -I [file join $root tests rtl] -s $top \
+        -o $image {*}$sources
     return [run $log vvp -n $image {*}$args]
 }
 

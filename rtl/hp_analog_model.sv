@@ -27,24 +27,25 @@ module hp_analog_model (
   // PERIOD EQUATION
   // Each comparator delay lets the ramp overshoot its reference, and the
   // return ramp must cover that overshoot again at the other current, less
-  // the charge that the chg edge steps onto vtri.
-  //   rising half:  (t_bottom*I_down - q_bottom)/I_up + C*dV/I_up + t_top
-  //   falling half: (t_top*I_up - q_top)/I_down + C*dV/I_down + t_bottom
+  // the charge that the chg edge steps onto vtri. A half period at current
+  // i_self follows a decision made at i_other with delay t_other and charge
+  // q_other, and ends t_self after its own crossing:
+  //   (t_other*i_other - q_other)/i_self + C*dV/i_self + t_self
   // fF * mV / nA gives ns, and fC / nA gives us.
+  function automatic real half_ns(input real i_self, input real i_other, input real t_other,
+                                  input real q_other, input real t_self, input real celsius);
+    return (t_other * i_other - 1.0e3 * q_other) / i_self
+           + term(0, celsius) * term(1, celsius) / i_self + t_self;
+  endfunction
+
   function automatic real rise_ns(input real celsius);
-    real i_up, i_down;
-    i_up   = term(2, celsius);
-    i_down = term(3, celsius);
-    return (term(5, celsius) * i_down - 1.0e3 * term(7, celsius)) / i_up
-           + term(0, celsius) * term(1, celsius) / i_up + term(4, celsius);
+    return half_ns(term(2, celsius), term(3, celsius), term(5, celsius), term(7, celsius),
+                   term(4, celsius), celsius);
   endfunction
 
   function automatic real fall_ns(input real celsius);
-    real i_up, i_down;
-    i_up   = term(2, celsius);
-    i_down = term(3, celsius);
-    return (term(4, celsius) * i_up - 1.0e3 * term(6, celsius)) / i_down
-           + term(0, celsius) * term(1, celsius) / i_down + term(5, celsius);
+    return half_ns(term(3, celsius), term(2, celsius), term(4, celsius), term(6, celsius),
+                   term(5, celsius), celsius);
   endfunction
 
   function automatic real period_ns(input real celsius);

@@ -272,11 +272,16 @@ proc model::period_ns {terms} {
         }
         set $name [expr {double([dict get $terms $name])}]
     }
-    set rise [expr {($t_bottom_ns * $i_down_na - 1e3 * $q_bottom_fc) / $i_up_na
-        + $c_eff_ff * $dv_mv / $i_up_na + $t_top_ns}]
-    set fall [expr {($t_top_ns * $i_up_na - 1e3 * $q_top_fc) / $i_down_na
-        + $c_eff_ff * $dv_mv / $i_down_na + $t_bottom_ns}]
+    set charge [expr {$c_eff_ff * $dv_mv}]
+    set rise [half_ns $i_up_na $i_down_na $t_bottom_ns $q_bottom_fc $t_top_ns $charge]
+    set fall [half_ns $i_down_na $i_up_na $t_top_ns $q_top_fc $t_bottom_ns $charge]
     return [expr {$rise + $fall}]
+}
+
+# One half period at current self after a decision made at current other, as hp_analog_model's
+# half_ns computes it.
+proc model::half_ns {self other t_other q_other t_self charge} {
+    return [expr {($t_other * $other - 1e3 * $q_other) / $self + $charge / $self + $t_self}]
 }
 
 # FIT

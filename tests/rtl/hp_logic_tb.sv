@@ -3,23 +3,12 @@
 
 module hp_logic_tb;
 
-  localparam realtime TCLK = 31.25;
-  localparam int      NP   = 8;
+  logic clk = 1'b0;
+  logic rst_sw_n;                     // asserted at 1 ns, so that the reset is an edge
+  logic enable = 1'b0;
+  logic ctrl = 1'b1;
 
-  logic        clk = 1'b0;
-  logic        rst_sw_n;              // asserted at 1 ns, so that the reset is an edge
-  logic        enable = 1'b0;
-  logic        ctrl = 1'b1;
-  logic [18:0] dout;
-
-  wire        done     = dout[18];
-  wire        store    = dout[17];
-  wire        overflow = dout[16];
-  wire [11:0] code     = dout[15:4];
-  wire        comp_en  = dout[3];
-  wire        set_tri  = dout[2];
-  wire        startup  = dout[1];
-  wire        power_up = dout[0];
+`include "hp_tb_common.svh"
 
   int  passed = 0;
   int  failed = 0;
@@ -104,10 +93,6 @@ module hp_logic_tb;
     end
   endfunction
 
-  task automatic cycles(input int n);
-    repeat (n) @(posedge clk);
-  endtask
-
   task automatic start(input realtime period, input realtime first, input logic hold);
     ctrl_period = period;
     ctrl_first  = first;
@@ -128,14 +113,6 @@ module hp_logic_tb;
     #(1);
     check(dout === '0, $sformatf("outputs cleared by reset, got %b", dout));
     cycles(5);
-  endtask
-
-  task automatic wait_done(input int limit);
-    fork
-      @(posedge done);
-      cycles(limit);
-    join_any
-    disable fork;
   endtask
 
   // Runs one conversion with a free-running ctrl whose first falling edge

@@ -3,22 +3,11 @@
 
 module hp_model_tb;
 
-  localparam realtime TCLK = 31.25;
-  localparam int      NP   = 8;
+  logic clk = 1'b0;
+  logic rst_sw_n;                     // asserted at 1 ns, so that the reset is an edge
+  logic enable = 1'b0;
 
-  logic        clk = 1'b0;
-  logic        rst_sw_n;              // asserted at 1 ns, so that the reset is an edge
-  logic        enable = 1'b0;
-  logic [18:0] dout;
-
-  wire        done     = dout[18];
-  wire        store    = dout[17];
-  wire        overflow = dout[16];
-  wire [11:0] code     = dout[15:4];
-  wire        comp_en  = dout[3];
-  wire        set_tri  = dout[2];
-  wire        startup  = dout[1];
-  wire        power_up = dout[0];
+`include "hp_tb_common.svh"
 
   int checks   = 0;
   int failures = 0;
@@ -57,17 +46,9 @@ module hp_model_tb;
   bit      runt_middle = 1'b0;
   bit      runt_edges  = 1'b0;
 
-  always @(posedge model_ctrl)
+  always @(model_ctrl)
     if (runt_middle) begin
-      #(model.rise_ns(model.temperature) / 2);
-      runt_flip = 1'b1;
-      #(runt_width);
-      runt_flip = 1'b0;
-    end
-
-  always @(negedge model_ctrl)
-    if (runt_middle) begin
-      #(model.fall_ns(model.temperature) / 2);
+      #((model_ctrl ? model.rise_ns(model.temperature) : model.fall_ns(model.temperature)) / 2);
       runt_flip = 1'b1;
       #(runt_width);
       runt_flip = 1'b0;
@@ -143,10 +124,6 @@ module hp_model_tb;
     return (t - power_up_rise) / TCLK - 800.0;
   endfunction
 
-  task automatic cycles(input int n);
-    repeat (n) @(posedge clk);
-  endtask
-
   // aon_ctrl releases the logic with enable high after a sample edge.
   task automatic power_on;
     stores      = 0;
@@ -169,14 +146,6 @@ module hp_model_tb;
     oscillator_on = 1'b1;
     stuck         = 1'b0;
     cycles(5);
-  endtask
-
-  task automatic wait_done(input int limit);
-    fork
-      @(posedge done);
-      cycles(limit);
-    join_any
-    disable fork;
   endtask
 
   // Runs one conversion at celsius and checks what reaches code_register. With

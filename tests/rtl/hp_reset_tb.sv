@@ -3,17 +3,12 @@
 
 module hp_reset_tb;
 
-  localparam realtime TCLK = 31.25;
+  logic clk = 1'b0;
+  logic clock_running = 1'b0;
+  logic rst_sw_n;                     // unknown until the first reset
+  logic enable;                       // unknown until the first power-up
 
-  logic        clk = 1'b0;
-  logic        clock_running = 1'b0;
-  logic        rst_sw_n;               // unknown until the first reset
-  logic        enable;                 // unknown until the first power-up
-  logic [18:0] dout;
-
-  wire done     = dout[18];
-  wire comp_en  = dout[3];
-  wire power_up = dout[0];
+`include "hp_tb_common.svh"
 
   // ANALOG MODEL
   logic oscillator_on = 1'b1;
@@ -66,10 +61,6 @@ module hp_reset_tb;
   always @(posedge done) conversions++;
 
   // HELPERS
-  task automatic cycles(input int n);
-    repeat (n) @(posedge clk);
-  endtask
-
   task automatic assert_reset;
     rst_sw_n = 1'b0;
     watching = 1'b1;
@@ -96,12 +87,12 @@ module hp_reset_tb;
     cycles(5);
   endtask
 
-  task automatic wait_done(input int limit);
-    fork
-      @(posedge done);
-      cycles(limit);
-    join_any
-    disable fork;
+  // Releases the logic with enable high and returns n cycles after power_up rises.
+  task automatic power_up_for(input int n);
+    enable = 1'b1;
+    release_reset(7.3);
+    @(posedge power_up);
+    cycles(n);
   endtask
 
   task automatic convert(input real celsius, input realtime offset);
@@ -153,10 +144,7 @@ module hp_reset_tb;
     // Enable low in WAKE, SETTLE and MEASURE
     foreach (event_cycles[i]) begin
       phase = $sformatf("enable low at cycle %0d", event_cycles[i]);
-      enable = 1'b1;
-      release_reset(7.3);
-      @(posedge power_up);
-      cycles(event_cycles[i]);
+      power_up_for(event_cycles[i]);
       @(negedge clk) enable = 1'b0;
       cycles(6000);
       expected_power_ups++;
@@ -166,10 +154,7 @@ module hp_reset_tb;
     // Reset pulsed in WAKE, SETTLE and MEASURE, then a whole conversion
     foreach (event_cycles[i]) begin
       phase = $sformatf("reset at cycle %0d", event_cycles[i]);
-      enable = 1'b1;
-      release_reset(7.3);
-      @(posedge power_up);
-      cycles(event_cycles[i]);
+      power_up_for(event_cycles[i]);
       #(3.1);
       assert_reset();
       #(1000.0);
