@@ -24,6 +24,33 @@ proc conversion::code {table vdd} {
     return [list $code $overflow]
 }
 
+# Wake-up and MEASURE entry, from the first rise of power_up.
+proc conversion::measure_entry {times power_up threshold} {
+    variable settle_cycles
+    variable sample_clock
+    set wake [lindex [waveform::crossings $times $power_up $threshold rise] 0]
+    if {$wake eq ""} {
+        error "conversion: power_up never rises"
+    }
+    return [list $wake [expr {$wake + $settle_cycles / $sample_clock}]]
+}
+
+# The falling ctrl edges, the index of the first one that the logic counts and of the last one
+# of the NP periods after it, and wake-up.
+proc conversion::counted_window {table vdd} {
+    variable periods_counted
+    set times [waveform::column $table time]
+    set threshold [expr {$vdd / 2}]
+    lassign [measure_entry $times [waveform::column $table power_up] $threshold] wake measure_start
+    set edges [waveform::crossings $times [waveform::column $table ctrl] $threshold fall]
+    set first [lindex [start_candidates $edges $measure_start] 0]
+    set last [expr {$first + $periods_counted}]
+    if {$last >= [llength $edges]} {
+        error "conversion: fewer than $periods_counted periods after MEASURE entry"
+    }
+    return [list $edges $first $last $wake]
+}
+
 # Index of the first falling ctrl edge that the logic counts.
 # An edge up to sync_cycles before MEASURE entry can still be seen inside MEASURE,
 # so the two candidates around entry are both offered.
@@ -122,7 +149,6 @@ proc conversion::mean_at {times values edges} {
 proc conversion::figures {table vdd} {
     variable periods_counted
     variable sample_clock
-    variable settle_cycles
 
     set times [waveform::column $table time]
     set ctrl [waveform::column $table ctrl]
@@ -130,11 +156,7 @@ proc conversion::figures {table vdd} {
 
     # Wake-up and MEASURE entry
     set power_up [waveform::column $table power_up]
-    set wake [lindex [waveform::crossings $times $power_up $threshold rise] 0]
-    if {$wake eq ""} {
-        error "conversion: power_up never rises"
-    }
-    set measure_start [expr {$wake + $settle_cycles / $sample_clock}]
+    lassign [measure_entry $times $power_up $threshold] wake measure_start
 
     # Counted periods against the latched code
     set edges [waveform::crossings $times $ctrl $threshold fall]

@@ -135,13 +135,13 @@ wrdata block.dat power_up ctrl vtri vref va_buf vb_buf chg vx isense
 }
 
 # FIGURES OF ONE BLOCK DECK
-# From the first top decision after the settling time: the falling ramp from va_buf to vb_buf, the
-# bottom decision, the rising ramp back and the next top decision. Each comparator delay runs
-# from vtri crossing vref to chg crossing half the supply, so the comparator's offset is inside
-# it and it can be negative. C_eff is the charge through the ammeter over the travel of both
-# ramps; the currents are set so that C_eff * dV / I gives each ramp's time exactly. Each chg
-# edge also steps vtri back against the overshoot, as the charge that the integrator's
-# switches put on it; that charge is what the return ramp does not have to undo.
+# From the first top decision after the settling time: the falling ramp, the bottom decision,
+# the rising ramp back and the next top decision. Each comparator delay runs from vtri crossing
+# vref to chg crossing half the supply, so the comparator's offset is inside it and it can be
+# negative. C_eff is the charge through the ammeter over the travel inside both ramps; the
+# currents are set so that C_eff * dV / I gives each ramp's time exactly. Each chg edge also
+# steps vtri back against the overshoot, and slows the start of the next ramp through the bias
+# lines; that charge is what the return ramp does not have to undo.
 proc model::block_figures {table vdd after} {
     set times [waveform::column $table time]
     set vtri [waveform::column $table vtri]
@@ -522,17 +522,7 @@ proc model::one_point_residuals {sweep t_trim b} {
 
 # Average of one column over the periods that the logic counts.
 proc model::counted_average {table column vdd} {
-    set times [waveform::column $table time]
-    set wake [lindex [waveform::crossings $times [waveform::column $table power_up] [expr {$vdd / 2}] rise] 0]
-    if {$wake eq ""} {
-        error "model: power_up never rises"
-    }
-    set measure_start [expr {$wake + $conversion::settle_cycles / $conversion::sample_clock}]
-    set edges [waveform::crossings $times [waveform::column $table ctrl] [expr {$vdd / 2}] fall]
-    set first [lindex [conversion::start_candidates $edges $measure_start] 0]
-    set last [expr {$first + $conversion::periods_counted}]
-    if {$last >= [llength $edges]} {
-        error "model: fewer than $conversion::periods_counted periods after MEASURE entry"
-    }
-    return [waveform::average $times [waveform::column $table $column] [lindex $edges $first] [lindex $edges $last]]
+    lassign [conversion::counted_window $table $vdd] edges first last
+    return [waveform::average [waveform::column $table time] [waveform::column $table $column] \
+        [lindex $edges $first] [lindex $edges $last]]
 }

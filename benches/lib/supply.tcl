@@ -13,11 +13,8 @@ proc supply::edges {table} {
     }
     set threshold [expr {$level / 2}]
 
-    set wake [lindex [waveform::crossings $times [waveform::column $table power_up] $threshold rise] 0]
-    if {$wake eq ""} {
-        error "supply: power_up never rises at $level V"
-    }
-    set measure_start [expr {$wake + $conversion::settle_cycles / $conversion::sample_clock}]
+    lassign [conversion::measure_entry $times [waveform::column $table power_up] $threshold] \
+        wake measure_start
     set edges [waveform::later [waveform::crossings $times [waveform::column $table ctrl] $threshold fall] $wake]
     return [list $level $measure_start $edges]
 }

@@ -17,17 +17,7 @@ proc transfer::figures {table vdd} {
     set threshold [expr {$vdd / 2}]
 
     # Counted window, as the logic places it
-    set wake [lindex [waveform::crossings $times [waveform::column $table power_up] $threshold rise] 0]
-    if {$wake eq ""} {
-        error "transfer: power_up never rises"
-    }
-    set measure_start [expr {$wake + $conversion::settle_cycles / $sample_clock}]
-    set edges [waveform::crossings $times $ctrl $threshold fall]
-    set first [lindex [conversion::start_candidates $edges $measure_start] 0]
-    set last [expr {$first + $np}]
-    if {$last >= [llength $edges]} {
-        error "transfer: fewer than $np periods after MEASURE entry"
-    }
+    lassign [conversion::counted_window $table $vdd] edges first last wake
     set start [lindex $edges $first]
     set stop [lindex $edges $last]
     set mean [expr {($stop - $start) / $np}]
