@@ -27,7 +27,8 @@ if {[catch {
     # counted window gives the transistors' period.
     set estimate [model::period_estimate $corner $temp]
     set stop [expr {max(26e-6 + 9 * 1.15 * $estimate, $model::measure + 2.15 * $estimate + 0.5e-6)}]
-    set deck [model::block_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $temp $stop normal 0]
+    set deck [model::block_deck $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $temp $stop $vdd \
+        normal 0 0]
     set run_folder [file join $folder transistors]
     file mkdir $run_folder
     cd $run_folder

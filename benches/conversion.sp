@@ -11,7 +11,32 @@ save v(sample) v(idle) v(xip.power_up) v(xip.ctrl) v(xip.xana.chg) v(xip.xana.vt
 + v(xip.xana.vref) i(vip) v(vdd_ip) v(xip.xana.va) v(xip.xana.vb)
 + v(xip.xana.xcore.xcmp.tail_n) v(xip.xana.xcore.xcmp.tail_p) v(xip.xana.xbufa.tail) v(xip.xana.xbufb.tail)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
+
+* END OF THE CONVERSION
+* The run stops 1 us after idle rises again. A resume after the run has reached 120 us would
+* start it again from zero, so each one is skipped once it has.
+stop when time > 0.5u
 run
+let running = 1
+delete all
+stop when v(idle) < 0.9
+if running
+resume
+end
+let running = time[length(time) - 1] lt 120e-6
+delete all
+stop when v(idle) > 0.9
+if running
+resume
+end
+let running = time[length(time) - 1] lt 120e-6
+delete all
+let t_tail = time[length(time) - 1] + 1u
+stop when time > $&t_tail
+if running
+resume
+end
+delete all
 
 * TABLE FOR THE POST SCRIPT
 * Tail margins: the NMOS tails give V_DS, the PMOS tails V_SD.

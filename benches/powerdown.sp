@@ -20,5 +20,12 @@ let idle_us = t_idle * 1e6
 echo "idle_us = $&idle_us"
 echo "vdd_sw_end = $&vdd_sw_end"
 echo "current_na = $&current_na"
+
+* The supply current over the run, for the datasheet's power-down plot
+let idle = v(idle)
+let supply_na = -i(vip) * 1e9
+set wr_singlescale
+set wr_vecnames
+wrdata powerdown.dat idle supply_na
 .endc
 .end

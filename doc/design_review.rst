@@ -339,9 +339,12 @@ manual (G1 to G5).
      - CI time
      - Each agreement run simulates one temperature, spread over the cores
        by three rows of the project's own beside the locked one, so nine
-       runs in all. The flow runs on two threads, the stability transient
-       is shorter, and the model's block decks stop two periods after the
-       20 us of settling.
+       runs in all. The flow runs on two threads and the stability transient
+       is shorter. The model's block decks and the agreement transient settle
+       at the default reltol, the block decks stop by themselves after the
+       period they measure, so the count_cold fault no longer runs each deck
+       twice, and the conversion bench stops 1 us after idle rises
+       (doc/notes/numerics-floor.md).
      - The wall time that ``.ci/run`` prints.
    * - G2
      - Block decks in their own netlist order draw other mismatch than the
@@ -355,7 +358,7 @@ manual (G1 to G5).
      - The benches' 4 ns step shifted single periods by about 0.3% on the
        release 0.1 core, more than the agreement row allows.
      - agreement finer than the numerics
-     - The error comes from reltol, not from the step: at ff_hot the default reltol reads the period 0.3% long. The supply, transfer, agreement and model decks run at a 4 ns step with reltol 1e-4, within 0.05% of the finest run at every corner. The conversion bench stays at the default reltol, because at 1e-4 its -40 C run passed signoff's 30 minutes in CI. Its code error compares the code with the periods of the same run, so the offset cancels there, but its settle_us is still read at the coarser setting (open). The agreement bench prints floor_pct, the settled period against a rerun at 2 ns and reltol 1e-5 at the corner's own temperature; this compares single periods, so it also holds the pull toward f_REF (F4).
+     - The error comes from reltol, not from the step: at ff_hot the default reltol reads the period 0.3% long. The supply, transfer, agreement and model decks run at a 4 ns step with reltol 1e-4, within 0.05% of the finest run at every corner. The conversion bench stays at the default reltol, because at 1e-4 its -40 C run passed signoff's 30 minutes in CI. Its code error compares the code with the periods of the same run, so the offset cancels there, but its settle_us is still read at the coarser setting (open). The model's block decks and the agreement transient settle at the default reltol up to 19.8 us and take their own reltol from there, which moved the nominal decks by 0.002 to 0.10%, inside the single-period scatter (F4). The agreement bench prints floor_pct, the settled period against a rerun at 2 ns and reltol 1e-5 from the same settling, at the corner's own temperature (0.002% at tt, 27 C).
      - floor_pct of the agreement bench; doc/notes/numerics-floor.md.
    * - G4
      - A failing logic bench would read as a crash, and counting rising edges

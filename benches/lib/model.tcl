@@ -9,6 +9,8 @@ namespace eval model {
     variable measure 20e-6       ;# the first period after it is 0.3% short at tt, 27 C
     variable step 4e-9           ;# with reltol 1e-4; the default reltol reads ff_hot 0.3% long
     variable fine_step 2e-9      ;# and reltol 1e-5, for the numerical floor
+    variable refine 19.8e-6      ;# the bias settles at the default reltol up to here
+    variable tail 0.3e-6         ;# simulated past the second top decision
     variable edge_guard 20e-9    ;# ramp lines end this far ahead of a chg edge
     variable edge_clear 60e-9    ;# and start this far after it, past the step on vtri
     variable line_span 300e-9
@@ -69,18 +71,22 @@ proc model::period_estimate {corner temp} {
 # The oscillator runs from set_tri's release as in a conversion. The deck measures one period
 # once the bias has settled, a falling half and the rising half after it, each starting at a
 # turnaround with the kick of its chg edge on the bias lines as in the counted periods.
-proc model::block_deck {header netlist temp stop {numerics normal} {start {}}} {
+# With follow set, the run ends just after the second top decision past the settling time,
+# and stop is only a bound; otherwise it runs to stop.
+proc model::block_deck {header netlist temp stop vdd {numerics normal} {start {}} {follow 1}} {
     variable root
     variable release
     variable measure
+    variable refine
     if {$start eq ""} {
         set start [expr {$measure - 0.2e-6}]
     }
-    lassign [numerics $numerics] step options
+    lassign [numerics $numerics] step reltol
     set wires [file join $root circuits osc_core_wires.spice]
     return [string map [list @HEADER@ $header @NETLIST@ $netlist @WIRES@ $wires @TEMP@ $temp \
         @CHIP@ [chip] @RELEASE@ $release @STOP@ $stop @START@ $start @STEP@ $step \
-        @OPTIONS@ $options] \
+        @REFINE@ $refine @RELTOL@ $reltol \
+        @FOLLOW@ [expr {$follow ? [follow_lines $stop [expr {$vdd / 2.0}]] : "resume"}]] \
 {habitat-probe model block deck: one period from set_tri's release
 .include @HEADER@
 .temp @TEMP@
@@ -110,12 +116,18 @@ xset set_src 0 0 vdd_bench vdd_bench set_tri sky130_fd_sc_hd__buf_1
 xcen cmp_src 0 0 vdd_bench vdd_bench comp_en sky130_fd_sc_hd__buf_1
 
 .tran 2n @STOP@ @START@ @STEP@
-@OPTIONS@
 
 .control
 save v(power_up) v(ctrl) v(vtri) v(xchip.vref) v(xchip.va_buf) v(xchip.vb_buf) v(xchip.chg)
 + v(xchip.c_f) i(vsense)
+
+* SETTLING
+* Only the measured window needs the fine reltol, so the 20 us of settling run at the default.
+stop when time > @REFINE@
 run
+delete all
+option reltol=@RELTOL@
+@FOLLOW@
 let power_up = v(power_up)
 let ctrl = v(ctrl)
 let vtri = v(vtri)
@@ -132,6 +144,25 @@ wrdata block.dat power_up ctrl vtri vref va_buf vb_buf chg vx isense
 .endc
 .end
 }]
+}
+
+# The control lines that stop a block deck once its period is simulated: from the settling
+# time, chg high, the first top decision, the bottom decision, the second top decision, then
+# the tail. A resume after the run has reached its bound would start it again from zero, so
+# each one is skipped once the bound is reached.
+proc model::follow_lines {bound half} {
+    variable measure
+    variable tail
+    set lines [list "let running = 1"]
+    foreach condition [list "time > $measure" "v(xchip.chg) > $half" "v(xchip.chg) < $half" \
+            "v(xchip.chg) > $half" "v(xchip.chg) < $half" {time > $&t_tail}] {
+        if {[string match {time > $&t_tail} $condition]} {
+            lappend lines "let t_tail = time\[length(time) - 1\] + $tail"
+        }
+        lappend lines "stop when $condition" "if running" "resume" "end" \
+            "let running = time\[length(time) - 1\] lt $bound" "delete all"
+    }
+    return [join $lines \n]
 }
 
 # FIGURES OF ONE BLOCK DECK
@@ -392,8 +423,8 @@ proc model::numerics {name} {
     variable step
     variable fine_step
     switch -- $name {
-        normal {return [list $step ".option reltol=1e-4"]}
-        fine {return [list $fine_step ".option reltol=1e-5"]}
+        normal {return [list $step 1e-4]}
+        fine {return [list $fine_step 1e-5]}
     }
     error "model: no numerics called '$name'"
 }
@@ -402,8 +433,9 @@ proc model::numerics {name} {
 # tried once more with twice the window.
 proc model::block_run {folder header netlist corner temp vdd {numerics normal}} {
     variable measure
-    # The first top decision can come up to a period after the start, and one more follows.
-    set window [expr {2.15 * [period_estimate $corner $temp] + 0.5e-6}]
+    # The deck stops by itself after its period, so the bound leaves room for a period twice
+    # the estimate.
+    set window [expr {5 * [period_estimate $corner $temp] + 0.5e-6}]
     set name [format "block_%+d" [expr {int($temp)}]]
     if {$numerics ne "normal"} {
         append name _$numerics
@@ -411,7 +443,7 @@ proc model::block_run {folder header netlist corner temp vdd {numerics normal}} 
     set subfolder [file join $folder $name]
     file mkdir $subfolder
     foreach attempt {1 2} {
-        set deck [block_deck $header $netlist $temp [expr {$measure + $window}] $numerics]
+        set deck [block_deck $header $netlist $temp [expr {$measure + $window}] $vdd $numerics]
         set previous [pwd]
         cd $subfolder
         set status [catch {

@@ -392,7 +392,7 @@ proc plots::powerdown {root} {
     set table [waveform::read $path]
     set times [waveform::column $table time]
     set idle [waveform::column $table idle]
-    set current [waveform::column $table current_na]
+    set current [waveform::column $table supply_na]
 
     # idle starts high before the sample edge, so the edge wanted is the first rise after a fall.
     set threshold [expr {[dict get $corner_table $powerdown_corner vdd] / 2}]

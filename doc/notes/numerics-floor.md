@@ -70,6 +70,24 @@ The following benches must run at this setting:
 
 The fine block deck stays at half the step and a tenth of the reltol of the normal one, so the floor that the agreement bench prints compares 4 ns at 1e-4 with 2 ns at 1e-5.
 
+## Settling at the default reltol
+
+Only the measured window needs the fine reltol. The block decks of the model and the agreement transient therefore run the first 19.8 us, while the bias settles, at the default reltol, and stop there to set their own reltol (1e-4, or 1e-5 for the floor) before they resume. The model's block decks also stop by themselves 0.3 us after the second top decision past 20 us, so their end time only bounds a run that goes wrong. Before this, a deck whose period was longer than 2.15 times the estimate ran a second time with a doubled window, which is what every deck of the count_cold fault did.
+
+The nominal block decks, with the kit's own settings of a signoff run (one thread), read as follows:
+
+| Deck | reltol 1e-4 throughout (ns) | Settling at the default, own stop (ns) | Change (%) | Wall time of the new deck (s) |
+|---|---|---|---|---|
+| tt, 27 C | 6637.55 | 6644.18 | +0.10 | 38 (80 with reltol 1e-4 throughout) |
+| ff_hot, 85 C | 6295.34 | 6295.45 | +0.002 | 51 |
+| ss_cold, -40 C | 7573.95 | 7576.36 | +0.03 | 44 |
+
+Settling at the default reltol alone read 6642.24 ns at tt, 27 C in 59 s. The changes lie inside the 0.04 to 0.1% by which single periods scatter through the pull toward f_REF, because the settling numerics move the phase of the oscillator against f_REF and not the numerics of the window. With both decks of the floor settling alike, the agreement bench at tt, 27 C now prints floor_pct = 0.002 (0.111 before), so the floor no longer carries the pull. A larger step does not save time at reltol 1e-4. At 10 ns and 20 ns the tt, 27 C deck of a mismatch sample read 6880.7 and 6810.5 ns against 6735.2 ns at 4 ns, and ran no faster.
+
+ngspice also changes the period with its thread count. The same deck read 6642.31 ns with two OpenMP threads against 6637.55 ns with one, so every run here uses the signoff run's own .spiceinit (set num_threads=1).
+
+The conversion bench stops 1 us after idle rises again instead of at 120 us, which saves 40% of the run at 85 C. Its run at tt, 85 C read code 1305, period 5.0974 us and settle_us 17.652 against 5.09838 us and 17.6504 us before.
+
 ## Conversion bench
 
 The conversion bench keeps the default reltol. With reltol 1e-4 its run at tt, 27 C took 636 s against 332 s at the default, and it passed with code 1698 and a code error of 0.75 LSB (0.56 LSB at the default). Its code error compares the latched code with the periods of the same run, so a numerical offset of the period cancels there. Its period_us and settle_us figures can still be up to 0.3% off at ff_hot and must not be read at 0.1%.
