@@ -61,7 +61,7 @@ The specification is judged by `signoff`, the project's sign-off command, agains
 | ngspice 45 with XSPICE and d_cosim | every bench; the logic runs inside it through d_cosim |
 | Verilator 5 | compiles the logic for d_cosim (through ngspice's vlnggen script) |
 | Icarus Verilog | the RTL testbenches and the real-number model with the logic |
-| Yosys with read_slang | the logic's netlist of kit cells that loads vdd_sw in the power-down bench |
+| Yosys with read_slang | the logic's netlist of kit cells (`make logic-netlist`), for the power-down runs with the logic on vdd_sw (doc/notes/powerdown-logic-load.md) |
 | OpenROAD-flow-scripts in $FLOW_HOME | the routed logic on sky130hd |
 | Tcl 8.6 with tcltest | the measurements, the model's fit, their tests and the test driver |
 | g++, make | the d_cosim library and the build |
