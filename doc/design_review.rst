@@ -322,7 +322,7 @@ manual (G1 to G5).
        ss_cold, the longest single run of CI, before the model came on top.
      - CI time
      - The real-core transient stops at 30 us with a 10 ns step, and the stand-ins are unbiased while it runs. At ss_cold the run took 109 s against 1265 s, with the phase margin unchanged to 0.001 degree.
-     - The wall time that ``.ci/run`` prints.
+     - Open. The wall time that ``.ci/run`` prints: 2547 s in the clean-clone run of commit debe8e0, against 3682 s before and 1800 s aimed for (doc/notes/ci-wall-time.md).
    * - F6
      - The README's operating point was from release 0.1.
      - stale figures
@@ -348,7 +348,7 @@ manual (G1 to G5).
        period they measure, so the count_cold fault no longer runs each deck
        twice, and the conversion bench stops 1 us after idle rises
        (doc/notes/numerics-floor.md).
-     - The wall time that ``.ci/run`` prints.
+     - Open. The spec group took 1747 s and the faults 631 s in the clean-clone run of commit debe8e0 (2547 s in all), so CI still misses 30 minutes (doc/notes/ci-wall-time.md).
    * - G2
      - Block decks in their own netlist order draw other mismatch than the
        chip, so sample k is not one chip.

@@ -14,6 +14,7 @@ namespace eval plots {
     variable wakeup_step 20e-9     ;# thinning of the waveform table, s
     variable powerdown_corner ff_hot
     variable powerdown_temperature 85
+    variable powerdown_cycle 500e-9  ;# one clk_ref cycle, s
 }
 
 # CORNERS
@@ -307,14 +308,21 @@ proc plots::supply {root} {
     foreach corner $corners {
         set folder [run_at $root supply $corner 27]
         append text "# $corner: supply_v period_us change_pct\n"
-        set periods {}
+        # The window sits at the same edges at every supply, as in the supply bench.
+        set tables {}
         foreach part $supply::tables {
             set path [required [file join $folder supply_$part.dat]]
             lappend inputs $path
-            if {[catch {supply::period [waveform::read $path]} result]} {
-                error "$path: $result"
+            dict set tables $part [waveform::read $path]
+        }
+        if {[catch {
+            set first [supply::first_counted [dict get $tables typical]]
+            set periods {}
+            foreach part $supply::tables {
+                lappend periods [supply::period [dict get $tables $part] $first]
             }
-            lappend periods $result
+        } result]} {
+            error "$folder: $result"
         }
         set typical [lindex $periods 1 1]
         foreach pair $periods {
@@ -362,8 +370,19 @@ proc plots::wakeup {root} {
 
     append text "\n\n# start_us period_us deviation_pct\n"
     set mean [dict get $figures period_us]
-    set edges [waveform::later [waveform::crossings $times [waveform::column $table ctrl] \
-        [expr {$vdd / 2}] fall] $wake]
+    # Only periods inside the conversion: the ctrl edge at power-down closes none.
+    set sleep [lindex [waveform::later [waveform::crossings $times \
+        [waveform::column $table power_up] [expr {$vdd / 2}] fall] $wake] 0]
+    if {$sleep eq ""} {
+        set sleep [lindex $times end]
+    }
+    set edges {}
+    foreach edge [waveform::later [waveform::crossings $times [waveform::column $table ctrl] \
+            [expr {$vdd / 2}] fall] $wake] {
+        if {$edge < $sleep} {
+            lappend edges $edge
+        }
+    }
     set count 0
     foreach start [lrange $edges 0 end-1] stop [lrange $edges 1 end] {
         set period [expr {($stop - $start) * 1e6}]
@@ -377,6 +396,7 @@ proc plots::wakeup {root} {
     variable build
     write_table [file join $build wakeup.dat] $text
     draw wakeup [dict create settle [dict get $figures settle_us] \
+        span [format %.1f [expr {($sleep - $wake) * 1e6 + 2}]] \
         footer "Conversion bench at tt, 27 C (transistors, osc_core cells extracted).\
 Run of [run_date [list $path]]."]
 }
@@ -405,13 +425,17 @@ proc plots::powerdown {root} {
         error "$path: idle never rises after the conversion"
     }
 
-    set text "# time_after_idle_us current_na\n"
+    # The raw current carries a spike at every clk_ref edge, so each point is the mean over
+    # one clk_ref cycle, as the bench's own 20 us mean is over forty of them.
+    variable powerdown_cycle
+    set text "# time_after_idle_us current_na (mean over one clk_ref cycle)\n"
     set rows 0
-    foreach t $times i $current {
-        if {$t >= $rise} {
-            append text [format "%.5f %.6g\n" [expr {($t - $rise) * 1e6}] $i]
-            incr rows
-        }
+    for {set start $rise} {$start + $powerdown_cycle <= [lindex $times end]} \
+            {set start [expr {$start + $powerdown_cycle}]} {
+        set stop [expr {$start + $powerdown_cycle}]
+        append text [format "%.4f %.6g\n" [expr {($stop - $rise) * 1e6}] \
+            [waveform::average $times $current $start $stop]]
+        incr rows
     }
     if {$rows < 2} {
         error "$path holds no samples after idle rises"

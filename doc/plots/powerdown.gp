@@ -10,5 +10,5 @@ set key top right
 set bmargin 5
 set label 1 footer at screen 0.01, 0.02 font ",7"
 
-plot data using 1:($2 > 0 ? $2 : NaN) with lines lw 2 lc rgb "#d62728" title "whole IP", \
+plot data using 1:($2 > 0 ? $2 : NaN) with lines lw 2 lc rgb "#d62728" title "whole IP, mean over each clk_ref cycle", \
      20 with lines dt 2 lw 1.5 lc rgb "black" title "limit"

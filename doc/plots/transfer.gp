@@ -5,7 +5,7 @@ set xlabel "Temperature (C)"
 set ylabel "Code N (LSB)"
 set xrange [-45:90]
 set grid
-set key bottom left
+set key top right
 set bmargin 5
 set label 1 footer at screen 0.01, 0.02 font ",7"
 

@@ -24,9 +24,34 @@ The datasheet (doc/datasheet.md) gives the pins, operating conditions, conversio
 
 ## Results
 
-The table is what `signoff run signoff/habitat_probe.toml` read in a clean clone under `.ci/run` (RESULTS_RUN). Rows marked model come from the real-number model, fitted in the same run from block decks of the drawn cells. The four cells of osc_core (ptat_core, cap_array, integrator, comparator) are simulated from their extraction and the osc_core level's wire loads from the extraction of the whole drawn core, so signoff marks transistor rows "on the schematic" because the clamps, buffers, noc and aon blocks are schematics with estimated wire loads. The verdict is RESULTS_VERDICT.
+The table is what `signoff run signoff/habitat_probe.toml` read in the clean-clone CI run (`.ci/run`) of commit debe8e0 on 2026-12-24, which took 2547 s of wall time on 8 cores. Rows marked model come from the real-number model, fitted in the same run from block decks of the drawn cells. The four cells of osc_core (ptat_core, cap_array, integrator, comparator) are simulated from their extraction and the osc_core level's wire loads from the extraction of the whole drawn core, so signoff marks transistor rows "on the schematic" because the clamps, buffers, noc and aon blocks are schematics with estimated wire loads. The verdict is SIGNOFF OPEN: every row is met except comparator_delay and supply_sensitivity, which stand in signoff/pending, and the two stretch rows, which gate nothing.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| conversion_typical | ≤ 2 LSB | 0.235 LSB | tt temp=27 | transistors | met |
+| conversion_every_corner | ≤ 2 LSB | 0.8446 LSB | ss_cold | transistors | met |
+| wake_up | ≤ 25 us | 19.44 us | ff_hot | transistors | met |
+| active_current | ≤ 10 uA | 9.573 uA | tt temp=27 | transistors | met |
+| comparator_delay | ≤ 1.0 % | 1.515 % | ss_cold | transistors | missed, pending |
+| power_down_current | ≤ 20 nA | 1.785 nA | ff_hot temp=85 | transistors | met |
+| supply_sensitivity | ≤ 0.2 % | 0.8028 % | ff_hot temp=27 | transistors | missed, pending |
+| stability | ≥ 45 deg | 63.99 deg | ff_hot | transistors | met |
+| start_up | ≤ 10 us | 6.51 us | ss_cold | transistors | met |
+| inaccuracy_two_point | ≤ 2.0 C | 0.9253 C | ff_hot sample 5 | model | met |
+| resolution | ≤ 0.25 C | 0.1434 C | ss_cold | model | met |
+| count_cold | ≤ 4095 LSB | 2893 LSB | ff_hot | model | met |
+| model_agreement | ≤ 0.25 % | 0.0636 % | ss_cold | model and transistors | met |
+| logic_bench | ≤ 0 | 0 | no corner | RTL (Icarus) | met |
+| logic_reset | ≤ 0 | 0 | no corner | RTL (Icarus) | met |
+| flow_setup_slack | ≥ 0 ns | 19.28 ns | no corner | routed logic (OpenROAD) | met |
+| flow_hold_slack | ≥ 0 ns | 0.1004 ns | no corner | routed logic (OpenROAD) | met |
+| flow_violations | ≤ 0 | 0 | no corner | routed logic (OpenROAD) | met |
+| inaccuracy_one_point | ≤ 3.0 C | 4.696 C | ff_hot sample 4 | model | missed, stretch |
+| energy_per_conversion | ≤ 1.0 nJ | 2.445 nJ | ff_hot | transistors | missed, stretch |
+| overflow_cold | ≤ 0 | 0 | tt | model | met |
+| model_agreement_tt_ends | ≤ 0.25 % | 0.0462 % | tt temp=85 | model and transistors | met |
+| model_agreement_ss_cold_warm | ≤ 0.25 % | 0.0299 % | ss_cold temp=27 | model and transistors | met |
+| model_agreement_ff_hot_cool | ≤ 0.25 % | 0.0602 % | ff_hot temp=27 | model and transistors | met |
 
 signoff/osc_core.toml judges the drawn core alone in the same run: DRC in Magic and KLayout, LVS, and two rows of the project's own on its extracted netlist. Its planted layout fault, a C_OSC unit drawn onto c_ref, fails LVS. Its verdict is SIGNOFF PASS.
 
@@ -73,9 +98,13 @@ The specification is judged by `signoff`, the project's sign-off command, agains
 
 ## Status
 
-Every row and part of the specification is built. Rows still missed stand in signoff/pending with their figures and the runs that made them:
+Every row of the specification has a bench and a figure, and every planted fault is caught. What is still open stands in signoff/pending with its figures and the runs that made them:
 
-STATUS_LIST
+- comparator_delay: 1.32 to 1.51% of a half period against 1%, extracted, with three attempts recorded (doc/notes/comparator-rework.md).
+- supply_sensitivity: 0.39 to 0.80% over 1.62 to 1.98 V against 0.2%, almost all in I_PTAT through c_ref's coupling to the phase lines (doc/notes/supply-split.md), with three attempts recorded.
+- powerdown_logic_load: the power-down bench does not yet load vdd_sw with the logic's whole cell netlist (design review D7, doc/notes/powerdown-logic-load.md).
+
+CI takes about 42 minutes on 8 cores, against the 30 minutes aimed for (design review F5 and G1).
 
 The design notes in doc/notes/ record each failure met so far with its cause and fix, and doc/design_review.rst keeps the reviews of the plan and of each release.
 
