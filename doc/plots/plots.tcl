@@ -15,6 +15,8 @@ namespace eval plots {
     variable powerdown_corner ff_hot
     variable powerdown_temperature 85
     variable powerdown_cycle 500e-9  ;# one clk_ref cycle, s
+    variable here $::here            ;# .gp scripts and the committed pictures
+    variable build [file join $::project build plots]
 }
 
 # CORNERS
@@ -447,38 +449,39 @@ proc plots::powerdown {root} {
 }
 
 # MAIN
-if {[llength $argv] < 1} {
-    puts stderr "plots: usage: tclsh doc/plots/plots.tcl RUN_FOLDER ?[join $plots::names |] ...?"
-    exit 2
-}
-set root [file normalize [lindex $argv 0]]
-set chosen [lrange $argv 1 end]
-if {![llength $chosen]} {
-    set chosen $plots::names
-}
-foreach name $chosen {
-    if {$name ni $plots::names} {
-        puts stderr "plots: no plot $name; the plots are [join $plots::names {, }]"
+# Tests source this file for its procedures, so the plots are drawn only when it runs as a script.
+if {[file normalize [info script]] eq [file normalize $argv0]} {
+    if {[llength $argv] < 1} {
+        puts stderr "plots: usage: tclsh doc/plots/plots.tcl RUN_FOLDER ?[join $plots::names |] ...?"
         exit 2
     }
-}
-if {![file isdirectory [file join $root spec]]} {
-    puts stderr "plots: $root holds no spec folder of a signoff run"
-    exit 1
-}
-if {[auto_execok gnuplot] eq ""} {
-    puts stderr "plots: gnuplot is not installed"
-    exit 1
-}
-
-set plots::here $here
-set plots::build [file join $project build plots]
-if {[catch {
-    set plots::corner_table [plots::corner_table $project]
-    foreach name $chosen {
-        plots::$name $root
+    set root [file normalize [lindex $argv 0]]
+    set chosen [lrange $argv 1 end]
+    if {![llength $chosen]} {
+        set chosen $plots::names
     }
-} message]} {
-    puts stderr "plots: $message"
-    exit 1
+    foreach name $chosen {
+        if {$name ni $plots::names} {
+            puts stderr "plots: no plot $name; the plots are [join $plots::names {, }]"
+            exit 2
+        }
+    }
+    if {![file isdirectory [file join $root spec]]} {
+        puts stderr "plots: $root holds no spec folder of a signoff run"
+        exit 1
+    }
+    if {[auto_execok gnuplot] eq ""} {
+        puts stderr "plots: gnuplot is not installed"
+        exit 1
+    }
+
+    if {[catch {
+        set plots::corner_table [plots::corner_table $project]
+        foreach name $chosen {
+            plots::$name $root
+        }
+    } message]} {
+        puts stderr "plots: $message"
+        exit 1
+    }
 }

@@ -31,7 +31,7 @@ The sensor carries the slew-rate controlled triangular relaxation oscillator of 
 | q[11:0] | output | VDD | code N |
 | q[12] | output | VDD | overflow: the count saturated or the watchdog ended the conversion |
 
-clk_ref and clk_s must run from the rising edge of sample until idle rises. clk_s must be held low while idle is high, because a clock that keeps toggling into the switched-off logic has not been shown harmless yet (see Known limits).
+clk_ref and clk_s must run from the rising edge of sample until idle rises, and may stop otherwise.
 
 ## Operating conditions
 
@@ -173,7 +173,7 @@ The power-down plot averages the supply current over each clk_ref cycle, because
 - supply_sensitivity misses at every corner (0.39 to 0.80% over 1.62 to 1.98 V against 0.2%). Almost all of it is in I_PTAT, through the 0.94 fF that couples c_ref's net to the four phase lines of the drawn core (doc/notes/supply-split.md).
 - The one-point trim (stretch) reaches 4.7 C in a mismatch sample at ff_hot, because the comparator's offset enters as a delay, a time that the gain of a one-point trim cannot remove (doc/notes/model-mismatch.md). Two-point trim holds 0.93 C at worst.
 - The analog energy per conversion (stretch) is 1.3 to 2.4 nJ against 1 nJ, set by the fixed 25 us SETTLE window.
-- The power-down row is met with hp_logic's output drivers on vdd_sw, not yet with its whole cell netlist. Asleep from reset with the netlist's clock input held low, that load reads 1.02 nA at tt, 85 C. After a conversion with the netlist on vdd_sw, a run read 591 nA with vdd_sw held near 0.86 V, and the path has not been found (doc/notes/powerdown-logic-load.md). Hence clk_s must be held low while idle is high.
+- The power-down row is met with hp_logic's output drivers on vdd_sw, not yet with its whole cell netlist. Asleep from reset, that load reads 1.02 nA at tt, 85 C with its clock input held low and 0.61 nA with clk_s running. After a conversion with the netlist on vdd_sw, a run read 591 nA with vdd_sw held near 0.86 V, and the path has not been found (doc/notes/powerdown-logic-load.md).
 - Single periods scatter by 0.02 to 0.07% over a run (scatter_transistors_pct of the agreement bench) through the pull toward f_REF, so the model is compared on the mean of the eight counted periods.
 - The temperature noise estimate is 0.11 to 0.14 C at -40 and 27 C and up to 0.36 C at 85 C (see Temperature noise), above 0.1 C.
 - Only the four osc_core cells are drawn. The clamps, buffers, noc, aon_ctrl, code_register and isolation gates are simulated from their schematics with estimated wire loads.

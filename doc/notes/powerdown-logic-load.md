@@ -13,7 +13,15 @@ Two runs at tt, 85 C were made outside CI, one with enable from the host and one
 
 Both read about 30 times the 20 nA of the power-down row, against 1.78 nA at ff_hot without the logic. vdd_sw does not collapse once the header is off but stays near 0.85 V, so some path keeps the logic powered. The path has not been found yet. The bench's own clock and the code outputs are the first suspects, since any input that sits high on a cell whose supply has fallen can feed it through the cell's protection and well junctions in the kit's models.
 
-A second pair of runs at tt, 85 C left out the conversion, so that the IP sleeps from reset with vdd_sw off from the start, and fed the netlist's clock input through a kit buffer on the bench supply, once held low and once running at 32 MHz. Both ran 40 us at a 50 ns maximum step and averaged the supply current from 20 to 40 us. With the clock input held low the supply current read 1.02 nA, close to the 1.21 nA that the CI bench reads after a conversion without the logic, so the logic's own cells leak little once vdd_sw is off. The run with the clock running had reached only 30.5 us when its 50-minute limit stopped it, so whether a running clk_s alone pumps vdd_sw up is still open. Until that is known, the datasheet asks for clk_s to be held low while idle is high.
+Three more runs at tt, 85 C left out the conversion, so that the IP sleeps from reset with vdd_sw off from the start, and fed the netlist's clock input through a kit buffer on the bench supply. Each averaged the IP's supply current over the second half of its run, at a 50 ns maximum step:
+
+| Run | Length | current_na | vdd_sw | Wall time |
+|---|---|---|---|---|
+| clock input held low | 40 us | 1.02 | | about 15 min |
+| clock input running at 32 MHz | 40 us | stopped at 30.5 us by its 50-minute limit | | 50 min |
+| clock input running at 32 MHz | 20 us | 0.61 | at most 0.12 V from 10 to 20 us | about 37 min |
+
+Asleep from reset, the logic's own cells therefore leak little, and a running clk_s does not pump vdd_sw up. The 591 nA after a conversion comes from a path that the conversion leaves behind, and the state of the logic or of aon_ctrl when the header turns off is the next place to look.
 
 Each run after a conversion took about 50 minutes of one thread, against the 30 minutes that signoff allows a run, so the logic load cannot stay in the CI bench as it is.
 
