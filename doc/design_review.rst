@@ -200,14 +200,15 @@ circuits listed in the README. A second reading of the plan added S1 and S2.
      - ``make logic-netlist`` writes hp_logic as kit cells. Placed on vdd_sw
        in a copy of the power-down bench at tt, 85 C, it read 591 nA with
        vdd_sw held near 0.86 V after the header turned off, and each run took
-       about 50 minutes of one thread, beyond signoff's 30 minutes. The path
-       that holds vdd_sw up is not found yet. Asleep from reset the same
-       load read 1.02 nA with the netlist's clock held low and 0.61 nA with
-       clk_s running, so the clock does not pump vdd_sw. The CI bench keeps
-       its output drivers only (doc/notes/powerdown-logic-load.md), and
-       signoff/pending holds the part as powerdown_logic_load.
-     - Open. power_down_current (met without the logic load) and the runs
-       recorded in the note.
+       about 50 minutes of one thread, beyond signoff's 30 minutes. Asleep
+       from reset the same load read 1.02 nA with the netlist's clock held
+       low and 0.61 nA with clk_s running, so the clock does not pump
+       vdd_sw. The CI bench keeps its output drivers only
+       (doc/notes/powerdown-logic-load.md), and signoff/pending holds the
+       part as powerdown_logic_load.
+     - Open. power_down_current is met without the logic load only with the
+       clocks running after idle; the path is chg into the integrator's gates
+       on VDD.
    * - D8
      - SETTLE is fixed at 800 cycles (25 us), and the active current had 12%
        margin before the supply fixes added a unit copy.

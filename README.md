@@ -33,7 +33,7 @@ The table is what `signoff run signoff/habitat_probe.toml` read in the clean-clo
 | wake_up | ≤ 25 us | 19.44 us | ff_hot | transistors | met |
 | active_current | ≤ 10 uA | 9.573 uA | tt temp=27 | transistors | met |
 | comparator_delay | ≤ 1.0 % | 1.515 % | ss_cold | transistors | missed, pending |
-| power_down_current | ≤ 20 nA | 1.785 nA | ff_hot temp=85 | transistors | met |
+| power_down_current | ≤ 20 nA | 1.785 nA | ff_hot temp=85 | transistors | met asleep from reset and, after a conversion, with the clocks running; fails after a conversion with the clocks stopped |
 | supply_sensitivity | ≤ 0.2 % | 0.8028 % | ff_hot temp=27 | transistors | missed, pending |
 | stability | ≥ 45 deg | 63.99 deg | ff_hot | transistors | met |
 | start_up | ≤ 10 us | 6.51 us | ss_cold | transistors | met |
@@ -102,7 +102,7 @@ Every row of the specification has a bench and a figure, and every planted fault
 
 - comparator_delay: 1.32 to 1.51% of a half period against 1%, extracted, with three attempts recorded (doc/notes/comparator-rework.md).
 - supply_sensitivity: 0.39 to 0.80% over 1.62 to 1.98 V against 0.2%, almost all in I_PTAT through c_ref's coupling to the phase lines (doc/notes/supply-split.md), with three attempts recorded.
-- powerdown_logic_load: the power-down bench does not yet load vdd_sw with the logic's whole cell netlist (design review D7, doc/notes/powerdown-logic-load.md).
+- powerdown_logic_load: the power-down bench does not yet load vdd_sw with the logic's whole cell netlist (design review D7, doc/notes/powerdown-logic-load.md). The output drivers alone already fail the row after a conversion with the clocks stopped at idle, through chg and the integrator's gates on VDD.
 
 CI takes about 42 minutes on 8 cores, against the 30 minutes aimed for (design review F5 and G1).
 

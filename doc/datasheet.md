@@ -31,7 +31,7 @@ The sensor carries the slew-rate controlled triangular relaxation oscillator of 
 | q[11:0] | output | VDD | code N |
 | q[12] | output | VDD | overflow: the count saturated or the watchdog ended the conversion |
 
-clk_ref and clk_s must run from the rising edge of sample until idle rises, and may stop otherwise.
+clk_ref and clk_s must run from the rising edge of sample until idle rises. They may stop after that, but the power-down row then fails after a conversion (see Known limits).
 
 ## Operating conditions
 
@@ -55,7 +55,7 @@ Every figure below comes from `signoff run signoff/habitat_probe.toml` in the cl
 | wake_up | power_up to a period settled within 0.1% | ≤ 25 us | 19.44 us | 5.56 us | ff_hot | transistors | met |
 | active_current | Active analog current, 1.8 V, 27 C, tt | ≤ 10 uA | 9.573 uA | 0.4269 uA | tt temp=27 | transistors | met |
 | comparator_delay | Comparator delay, share of a half period | ≤ 1.0 % | 1.515 % | -0.5148 % | ss_cold | transistors | missed, pending |
-| power_down_current | Power-down current of the whole IP at 85 C | ≤ 20 nA | 1.785 nA | 18.22 nA | ff_hot temp=85 | transistors | met |
+| power_down_current | Power-down current of the whole IP at 85 C | ≤ 20 nA | 1.785 nA | 18.22 nA | ff_hot temp=85 | transistors | met asleep from reset and, after a conversion, with the clocks running; fails after a conversion with the clocks stopped |
 | supply_sensitivity | Period change over 1.62 to 1.98 V at 27 C | ≤ 0.2 % | 0.8028 % | -0.6028 % | ff_hot temp=27 | transistors | missed, pending |
 | stability | Phase margin of each clamp buffer | ≥ 45 deg | 63.99 deg | 18.99 deg | ff_hot | transistors | met |
 | start_up | Self-biased blocks to 90% of their current | ≤ 10 us | 6.51 us | 3.49 us | ss_cold | transistors | met |
@@ -171,9 +171,9 @@ The power-down plot averages the supply current over each clk_ref cycle, because
 
 - comparator_delay misses at every corner (1.32 to 1.51% of a half period against 1%, extracted). The comparator's fold and gain nodes run on about 1 uA against 8 to 17 fF of wiring. The model carries the delay and the offset inside its terms, so the trim rows see their effect.
 - supply_sensitivity misses at every corner (0.39 to 0.80% over 1.62 to 1.98 V against 0.2%). Almost all of it is in I_PTAT, through the 0.94 fF that couples c_ref's net to the four phase lines of the drawn core (doc/notes/supply-split.md).
-- The one-point trim (stretch) reaches 4.7 C in a mismatch sample at ff_hot, because the comparator's offset enters as a delay, a time that the gain of a one-point trim cannot remove (doc/notes/model-mismatch.md). Two-point trim holds 0.93 C at worst.
+- The one-point trim (stretch) reaches 4.7 C in a mismatch sample at ff_hot, because the comparator's offset enters as a delay, a time that the gain of a one-point trim cannot remove (doc/notes/model-mismatch.md). Two-point trim holds 0.93 C at worst over the model's five samples a corner. In the ten-sample transistor record one sample reaches -2.00 C at ss_cold, -40 C (doc/notes/mismatch-record.md), so the row has little margin over mismatch.
 - The analog energy per conversion (stretch) is 1.3 to 2.4 nJ against 1 nJ, set by the fixed 25 us SETTLE window.
-- The power-down row is met with hp_logic's output drivers on vdd_sw, not yet with its whole cell netlist. Asleep from reset, that load reads 1.02 nA at tt, 85 C with its clock input held low and 0.61 nA with clk_s running. After a conversion with the netlist on vdd_sw, a run read 591 nA with vdd_sw held near 0.86 V, and the path has not been found (doc/notes/powerdown-logic-load.md).
+- After a conversion the power-down row holds only while the clocks keep running after idle, and only with the output drivers alone on vdd_sw. With the clocks stopped at idle it fails even then: at ss, 1.62 V, 85 C the bench's window, 40 to 60 us after idle, still reads 10.1 nA, but the supply current then passes 20 nA from about 60 to 185 us after idle and reaches 1.16 uA (5 us mean). With the logic's cells on vdd_sw it fails at tt, 85 C (591 nA). vdd_sw has no pull-down once the header is off, and while it decays through mid-supply chg, held at vdd_sw by the disabled comparator, keeps the integrator's chg inverter and dn gate on VDD conducting. With the clocks running the same current flows earlier, 10 to 30 us after idle at ss, 1.62 V, 85 C, and is over when the window opens (doc/notes/powerdown-logic-load.md).
 - Single periods scatter by 0.02 to 0.07% over a run (scatter_transistors_pct of the agreement bench) through the pull toward f_REF, so the model is compared on the mean of the eight counted periods.
 - The temperature noise estimate is 0.11 to 0.14 C at -40 and 27 C and up to 0.36 C at 85 C (see Temperature noise), above 0.1 C.
 - Only the four osc_core cells are drawn. The clamps, buffers, noc, aon_ctrl, code_register and isolation gates are simulated from their schematics with estimated wire loads.
